@@ -1,0 +1,31 @@
+# Readout channel: simulation, tests and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CHAIN_RUN := build/signoff/channel.sim.chain/spec/chain/tt
+
+.PHONY: all channel decks test check
+all: channel
+
+# whole channel at tt: trigger times, held values and a plot
+channel: decks
+	$(SIGNOFF) sim signoff/channel.toml chain --corner tt
+	SIGNOFF_DIR=$(CHAIN_RUN) SIGNOFF_VDD=1.8 $(PYTHON) -m meas.chain
+	$(PYTHON) -m meas.plot $(CHAIN_RUN)/chain.dat doc/channel_tt.png \
+	  "chain bench, tt (1.8 V, 27 C), schematic netlists"
+
+# generated benches
+decks: benches/chain.sp benches/gain_ratio.sp
+benches/chain.sp: meas/chain_plan.py
+	$(PYTHON) -m meas.chain_plan
+benches/gain_ratio.sp: meas/gain_plan.py
+	$(PYTHON) -m meas.gain_plan
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: decks test
+	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
+	@echo "== signoff/pending =="
+	@cat signoff/pending

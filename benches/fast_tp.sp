@@ -1,0 +1,41 @@
+fast_tp: fast-shaper peaking time for 1 p.e. at gain codes 0 and 15
+.include ip/roc_channel.spice
+.include benches/pmt.spice
+
+Vsup vsup 0 {vdd}
+Rsup vsup vdd 0.5
+Xdut vdd 0 in g0 g1 g2 g3 vth hold trig qout vbl roc_channel
+Cqout qout 0 5p
+Ctrig trig 0 20f
+
+* comparator as load only: threshold far below the baseline
+Vvth vths 0 0.3
+Rvth vths vth 10k
+Vhold holds 0 0
+Rhold holds hold 1k
+
+* code 0, then code 15 from 2 us
+Vg0 g0s 0 pwl(0 0 2u 0 2.002u {vdd})
+Vg1 g1s 0 pwl(0 0 2u 0 2.002u {vdd})
+Vg2 g2s 0 pwl(0 0 2u 0 2.002u {vdd})
+Vg3 g3s 0 pwl(0 0 2u 0 2.002u {vdd})
+Rg0 g0s g0 1k
+Rg1 g1s g1 1k
+Rg2 g2s g2 1k
+Rg3 g3s g3 1k
+
+* 1 p.e. at each code; Vpmt measures the anode current
+Xanode in 0 pmt_anode
+Vpmt in anode 0
+Xp0 anode 0 pmt_pulse q=160f t0=1.5u
+Xp15 anode 0 pmt_pulse q=160f t0=3.5u
+
+.save i(vpmt) v(xdut.fsout) v(g3)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 0.1n 4u 0 10n
+wrdata fast_tp.dat i(vpmt) v(xdut.fsout) v(g3)
+.endc
+.end

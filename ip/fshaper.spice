@@ -1,0 +1,90 @@
+* fshaper: fast CR-RC shaper, X node, AC coupling and active RC
+
+* shaping network, shared with benches/stab_fast.sp
+* X: 45.3k || 22.6k through C_c, C_X 0.25p + 15f wire + 60f preamp pin: tau1 5 ns
+.param fs_r_w = 0.69
+.param fs_rx_l = 94.9
+.param fs_rin_l = 46.8
+.param fs_rf_l = 77.2
+.param fs_cx_w = 11.0
+.param fs_cc_w = 46.9
+.param fs_cf_w = 7.77
+.param fs_cl_w = 10
+.param fs_wire_x = 15f
+.param fs_wire_inm = 10f
+* the two wire loads above are estimates, ideal capacitors
+
+.subckt fs_ota vdd vss inp inm out ib vcp
+* bias from ib
+Xib ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbn_src vbn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+Xbp_snk vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* regular-Vt diode: Avt of pfet_01v8 is half that of the low-Vt one
+Xbp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=2 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Xcn_src vcn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* weak diode: mirror drains at 0.36 V, 0.1 V above its Vdsat
+Xcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xcp_snk vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* weak diode: 0.3 V across the folding sources at 1.62 V, -20 C
+Xcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.1 l=2 ad=0.319 as=0.319 pd=2.78 ps=2.78
+
+* input pair and tail
+* tail 50 uA, below the folding current so the folding nodes never collapse
+Xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=25 l=2 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+* gm/I 17, 0.84 mV offset sigma, Vgs 0.72 V at ss cold
+Xin_p f1 inp tail vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+Xin_m f2 inm tail vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+
+* folding sources
+* 59 uA, gm/I 5 for low noise and 0.7 mV offset share
+Xfold1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=33 l=2 nf=6 ad=4.785 as=6.38 pd=34.74 ps=46.32
+Xfold2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=33 l=2 nf=6 ad=4.785 as=6.38 pd=34.74 ps=46.32
+
+* cascodes
+* wide: low Vsg leaves headroom to the folding sources
+Xpc1 a vcp f1 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xpc2 out vcp f2 vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xnc1 a vcn b1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xnc2 out vcn b2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* output mirror
+* low-voltage cascode mirror, 0.66 mV offset share, pole near 200 MHz
+Xm1 b1 a vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+Xm2 b2 a vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+
+* compensation
+* 0.2 pF holds the loop near 65 MHz: less wideband noise, 72 deg instead of 62
+Xcl out vss sky130_fd_pr__cap_mim_m3_1 w={fs_cl_w} l={fs_cl_w}
+* output wire estimate
+Cw_out out vss 10f
+.ends fs_ota
+
+.subckt fshaper vdd vss ifast fsout vbl ib
+Xota vdd vss vblf inm fsout ib vcp fs_ota
+
+* baseline reference filter
+* 500k and 3.4 pF, 90 kHz: reference noise stays out of the shaper band
+Xrvf vbl vblf vss sky130_fd_pr__res_high_po w=0.35 l=502
+Xcvf vss vblf vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* X node
+* 45k: 8 uA rest current puts X near 0.37 V, 0.85 V to rise
+Xrx ifast vss vss sky130_fd_pr__res_high_po w={fs_r_w} l={fs_rx_l}
+Xcx ifast vss sky130_fd_pr__cap_mim_m3_1 w={fs_cx_w} l={fs_cx_w}
+Cw_x ifast vss {fs_wire_x}
+* 1.7 x the vcp diode, Vdsat 0.4 V
+Xstand ifast gx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38
+* 90 kHz gate filter: bias-line noise would otherwise dominate at fsout
+Xrflt vcp gx vss sky130_fd_pr__res_high_po w=0.35 l=502
+Xcflt vdd gx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* coupling and feedback
+* C_c 4.4 pF, R_in 22.6k: tau_c 100 ns, tail back through R_in + R_X in 300 ns
+Xcc ifast m sky130_fd_pr__cap_mim_m3_1 w={fs_cc_w} l={fs_cc_w}
+Xrin m inm vss sky130_fd_pr__res_high_po w={fs_r_w} l={fs_rin_l}
+* R_f 36.9k, C_f 0.126 pF: tau2 4.6 ns, the OTA adds the rest; R_f/R_in sets 120 mV a p.e.
+Xrf inm fsout vss sky130_fd_pr__res_high_po w={fs_r_w} l={fs_rf_l}
+Xcf inm fsout sky130_fd_pr__cap_mim_m3_1 w={fs_cf_w} l={fs_cf_w}
+Cw_inm inm vss {fs_wire_inm}
+.ends fshaper
