@@ -17,11 +17,18 @@ Xrin m inm 0 sky130_fd_pr__res_high_po w={fs_r_w} l={fs_rin_l}
 Xcc x m sky130_fd_pr__cap_mim_m3_1 w={fs_cc_w} l={fs_cc_w}
 Cw_inm inm 0 {fs_wire_inm}
 
-* X node, with the preamp pin estimate
+* X node, loaded by the real preamp at code 15 (its ifast pin), with the
+* block's standing current as a bench source
 Xrx x 0 0 sky130_fd_pr__res_high_po w={fs_r_w} l={fs_rx_l}
 Xcx x 0 sky130_fd_pr__cap_mim_m3_1 w={fs_cx_w} l={fs_cx_w}
 Cw_x x 0 {fs_wire_x}
-Cpre x 0 60f
+Ixrest 0 x 8u
+Xpre vdd 0 in vdd vdd vdd vdd x islow ibp preamp
+Iibp ibp 0 10u
+Cin in 0 5p
+Rslow islow sl 4k
+Cslow islow 0 20p
+Vsl sl 0 0.25
 
 * comparator input and wire
 Vthsrc vthsrc 0 0.98

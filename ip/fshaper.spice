@@ -1,12 +1,13 @@
 * fshaper: fast CR-RC shaper, X node, AC coupling and active RC
 
 * shaping network, shared with benches/stab_fast.sp
-* X: 45.3k || 22.6k through C_c, C_X 0.25p + 15f wire + 60f preamp pin: tau1 5 ns
+* X: 45.3k || 22.6k through C_c; C_X 0.05p + 15f wire + the preamp's ifast pin
+* (about 0.2 pF at code 15): tau1 near 5 ns
 .param fs_r_w = 0.69
 .param fs_rx_l = 94.9
 .param fs_rin_l = 46.8
 .param fs_rf_l = 77.2
-.param fs_cx_w = 11.0
+.param fs_cx_w = 5
 .param fs_cc_w = 46.9
 .param fs_cf_w = 7.77
 .param fs_cl_w = 10

@@ -66,6 +66,9 @@ def deck():
         lines.append(f"Xq{number} anode 0 pmt_pulse q={pe * 160e-15:.6g} t0={time:.6g}")
     lines += [
         "",
+        "* Gear integration: the trapezoidal rule rings in the ammeter currents",
+        "* into the shapers' capacitors, which spoils the charge integrals",
+        ".options method=gear",
         ".save i(vpmt) i(vmf) i(vms) v(g0) v(g1) v(g2) v(g3)",
         ".control",
         "set num_threads=1",
