@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHAIN_RUN := build/signoff/channel.sim.chain/spec/chain/tt
 
-.PHONY: all channel decks test check
+.PHONY: all channel decks test check crossings
 all: channel
 
 # whole channel at tt: trigger times, held values and a plot
@@ -14,6 +14,12 @@ channel: decks
 	SIGNOFF_DIR=$(CHAIN_RUN) SIGNOFF_VDD=1.8 $(PYTHON) -m meas.chain
 	$(PYTHON) -m meas.plot $(CHAIN_RUN)/chain.dat doc/channel_tt.png \
 	  "chain bench, tt (1.8 V, 27 C), schematic netlists"
+
+# outside CI: each block's shortest bench and the chain at the crossing corners
+CROSSINGS := ss_cold_rclow,ss_hot_rclow,ff_hot_lowv,ff_hot_lowv_rclow,ff_cold_rchigh,tt_rchigh,tt_rclow
+crossings: decks
+	$(SIGNOFF) sim benches/crossings.toml startup stab_pre stab_fast stab_slow stab_buf \
+	  trigger fast_tp chain --corner $(CROSSINGS) -j 8 --out build/crossings
 
 # generated benches
 decks: benches/chain.sp benches/gain_ratio.sp

@@ -25,9 +25,9 @@ Vqpe qpe 0 0.1
 Xanode in 0 pmt_anode
 Xp in 0 qpe pmt_scaled q=160f t0=200n
 
-* The threshold sits a fixed 0.17 A_1pe below vbl, with A_1pe = 116 mV of the typical
+* The threshold sits a fixed 0.17 A_1pe below vbl, with A_1pe = 138 mV of the typical
 * corner without mismatch (trigger bench, tt, schematic), so every offset shows.
-.param vth_offset=19.7m
+.param vth_offset=23.5m
 .csparam offset={vth_offset}
 .csparam supply={vdd}
 .save v(xdut.fsout) v(trig) v(vbl) v(xdut.xcmp.o2)

@@ -64,12 +64,14 @@ part is listed in signoff/pending.
      - Poles summed as squares: the peaking budget was optimistic and
        fast_peaking fails at ss.
      - high
-     - tau = 5 ns; the budget adds each other pole's delay.
+     - tau1 near 5 ns and tau2 2.8 ns; the budget adds the preamp's and the
+       OTA's delays (doc/notes/fast-peaking.rst).
      - fast_tp at every corner; the extracted run is not built yet.
    * - R8
      - 1 p.e. at code 15 overran a 0.4 V window.
      - high
-     - A_1pe = 120 mV at code 0 and a window of 0.45 V at ss_cold.
+     - A_1pe = 138 mV at code 0 (tt); 1 p.e. at code 15 gives 289 mV at
+       ss_cold, inside its 0.45 V window, and 378 mV at ff_cold.
      - fast_tp prints both amplitudes.
    * - R9
      - Shifting a new code straight onto the pins passes intermediate codes;
@@ -115,9 +117,13 @@ part is listed in signoff/pending.
        and C and ff with high R and C are not run, and the constant-gm bias
        moves most there.
      - medium
-     - Not run yet. Each block's shortest bench is to run at ss with low R and
-       C (-20 C, 1.62 V) and at ff with high R and C before the corners close.
-     - not built yet (listed in pending).
+     - benches/crossings.toml adds ss with low passives (-20 and 85 C,
+       1.62 V), ff at 85 C and 1.62 V with high and low passives, ff cold with
+       high passives and tt with both. The first run found a start-up leak
+       (ff_cold_rchigh), a buffer off at the bottom of its window (ff, 85 C,
+       1.62 V) and a fast peaking time of 15.6 ns; each was mended in the
+       circuit and every row holds at the seven corners (doc/crossings.rst).
+     - make crossings (outside CI, as the specification asks).
    * - C3
      - The gain bit order is not fixed, and the only joined test uses codes
        0000 and 1111, which read the same reversed.

@@ -63,9 +63,11 @@ Cwvp vp vss 20f
 * start-up: st sits high while the core is off and pulls the gate line; once
 * vn rises, XS3 grounds st and XS1 is reverse biased, so no current leaks in
 .subckt bias_start vdd vss vn vp
-* weak pull-up, about 0.3 uA
+* weak pull-up, about 0.3 uA at tt
 XS2 st vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XS3 st vn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* W = 8: holds st under 30 mV at every corner; at W = 2 the pull-up won at
+* ff, -20 C, 1.98 V and st sat at 1.05 to 1.34 V, leaking into vn
+XS3 st vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * kick: vp to vn while st is high
 XS1 vp st vn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cwst st vss 5f

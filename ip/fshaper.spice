@@ -9,7 +9,7 @@
 .param fs_rf_l = 77.2
 .param fs_cx_w = 5
 .param fs_cc_w = 46.9
-.param fs_cf_w = 7.77
+.param fs_cf_w = 6.0
 .param fs_cl_w = 10
 .param fs_wire_x = 15f
 .param fs_wire_inm = 10f
@@ -84,7 +84,8 @@ Xcflt vdd gx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.5
 * C_c 4.4 pF, R_in 22.6k: tau_c 100 ns, tail back through R_in + R_X in 300 ns
 Xcc ifast m sky130_fd_pr__cap_mim_m3_1 w={fs_cc_w} l={fs_cc_w}
 Xrin m inm vss sky130_fd_pr__res_high_po w={fs_r_w} l={fs_rin_l}
-* R_f 36.9k, C_f 0.126 pF: tau2 4.6 ns, the OTA adds the rest; R_f/R_in sets 120 mV a p.e.
+* R_f 36.9k, C_f 0.077 pF: tau2 2.8 ns, the OTA adds the rest; 138 mV a p.e.
+* at code 0. At 0.126 pF (4.6 ns) the peaking time was 15.3 ns at ss_hot.
 Xrf inm fsout vss sky130_fd_pr__res_high_po w={fs_r_w} l={fs_rf_l}
 Xcf inm fsout sky130_fd_pr__cap_mim_m3_1 w={fs_cf_w} l={fs_cf_w}
 Cw_inm inm vss {fs_wire_inm}

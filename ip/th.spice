@@ -8,10 +8,13 @@
 XMPD ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * tail 10 uA
 XMPT tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* input pair in weak inversion, well on the tail: inputs to 1.0 V at 1.62 V
-XMP1 d1 inm tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMP2 d2 inp tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* low-Vt mirror keeps the pair saturated down to 0.2 V
+* input pair in weak inversion, well on vdd: the body effect lifts the tail
+* by 0.16 V at the bottom of the window, where with the well on the tail
+* the pair left saturation at ff, 85 C, 1.62 V; at the top Vsb is small.
+* 0.25 to 0.9 V in, loop gain at least 60 dB, at all eleven corners (stab_buf)
+XMP1 d1 inm tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMP2 d2 inp tail vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* low-Vt mirror: with the pair's body effect, saturated down to 0.25 V
 XMN1 d1 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN2 d2 d1 vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * second stage, 8 times the mirror's W/L for 40 uA

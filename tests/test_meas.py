@@ -156,9 +156,11 @@ def test_chain_refuses_short_run():
         chain.evaluate(short, 1.8, pulses, loads, end)
 
 
-def test_chain_deck_is_generated_from_plan():
-    deck = Path(__file__).parent.parent / "benches" / "chain.sp"
-    assert deck.read_text() == chain_plan.deck()
+def test_generated_decks_match_their_plans():
+    from meas import gain_plan
+    benches = Path(__file__).parent.parent / "benches"
+    assert (benches / "chain.sp").read_text() == chain_plan.deck()
+    assert (benches / "gain_ratio.sp").read_text() == gain_plan.deck()
 
 
 def test_pulse_peaks_finds_small_beside_large():

@@ -15,3 +15,6 @@ Still open: the pin capacitance grows from 0.25 pF at code 0 to 0.39 pF at
 code 15 (AC run on the preamp alone), so the fast amplitude at code 15 is 2.55
 times that of code 0 rather than 2.875, although the charge ratio is right.
 It is listed in signoff/pending.
+
+The feedback capacitor was reduced later, for the peaking time at slow and hot
+corners (fast-peaking.rst).
