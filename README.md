@@ -30,36 +30,44 @@ junction areas and estimated wire loads; `ip/roc_channel.spice` joins them.
 
 ## Results
 
-Figures at the typical corner (tt, 1.8 V, 27 C) on the schematic netlists,
-each from the bench named, run by `signoff sim signoff/channel.toml BENCH
---corner tt`. The other corners and the mismatch rows run in CI (`make check`);
-whatever they leave unmet is listed, with its figure, in `signoff/pending`.
+Figures on the schematic netlists from the last CI run on a clean clone
+(`make check`, which runs `signoff run signoff/channel.toml`): the typical
+corner (tt, 1.8 V, 27 C) and the worst of the four locked corners (tt;
+ss_cold: ss, 1.62 V, -20 C, high passives; ss_hot: ss, 1.62 V, 85 C, high
+passives; ff_cold: ff, 1.98 V, -20 C, low passives). Each figure comes from
+the bench named; `signoff sim signoff/channel.toml BENCH --corner tt` repeats
+one. Whatever is unmet is listed, with its figure, in `signoff/pending`.
 
-| row | figure | limit | tt, schematic | bench |
-|---|---|---|---|---|
-| trigger on 53 fC, codes 0 and 15 | trigger.fires_lo, fires_hi | at least 1 | 1, 1 | trigger |
-| silent for 1 us, codes 0 and 15 | trigger.false_lo, false_hi | 0 | 0, 0 | trigger |
-| fast peaking time, 1 p.e. | fast_tp.tp_ns | 15 ns extracted (stretch 10) | 12.3 ns | fast_tp |
-| gain-code ratio error, every sample | gain_ratio.err_pct | 3% | 0.93 to 3.06% over 30 samples, one over | gain_ratio |
-| threshold spread, untrimmed | thr_spread.thr_pe, sigma | 0.025 p.e. extracted | sigma 0.019 p.e. over 30 samples | thr_spread |
-| fast noise at code 15 | fast_noise.noise_pe | 0.02 p.e. | 0.0138 p.e. | fast_noise |
-| slow linearity, 1 to 100 p.e. | model.lin_pct_fs | 2% FS (model) | model not built | model |
-| model against transistors | model.peak10_err_pct | 3% | model not built | model |
-| idle power, codes 0 and 15 | power.p_mw | 2 mW | 1.32 mW | power |
-| whole channel, tt | chain.errors | 0 | 0 | chain |
-| preamp regulation loop | stab_pre.pm_deg | 45 deg | 81.4 deg | stab_pre |
-| fast OTA loop | stab_fast.pm_deg | 45 deg | 72.9 deg | stab_fast |
-| slow OTA loop | stab_slow.pm_deg | 45 deg | 76.5 deg | stab_slow |
-| track-and-hold buffer | stab_buf.pm_deg | 45 deg | 70.1 deg | stab_buf |
-| bias start-up | startup.i_ratio | 0.95 | 1.000 | startup |
+| row | figure | limit | tt | worst of four corners | bench |
+|---|---|---|---|---|---|
+| trigger on 53 fC, codes 0 and 15 | trigger.fires_lo, fires_hi | at least 1 | 1, 1 | 1, 1 at every corner | trigger |
+| silent for 1 us, codes 0 and 15 | trigger.false_lo, false_hi | 0 | 0, 0 | 0, 0 at every corner | trigger |
+| fast peaking time, 1 p.e. | fast_tp.tp_ns | 15 ns extracted (stretch 10) | 11.2 ns | 13.8 ns (ss_hot) | fast_tp |
+| gain-code ratio error, every sample | gain_ratio.err_pct | 3% | 0.87 to 3.07% over 30 samples, one over (pending) | tt only | gain_ratio |
+| threshold spread, untrimmed | thr_spread.thr_pe, sigma | 0.025 p.e. extracted | sigma 0.0175 p.e. over 30 samples | tt only | thr_spread |
+| fast noise at code 15 | fast_noise.noise_pe | 0.02 p.e. | 0.0130 p.e. | 0.0143 p.e. (ss_hot) | fast_noise |
+| slow linearity, 1 to 100 p.e. | model.lin_pct_fs | 2% FS (model) | model not built (pending) | | model |
+| model against transistors | model.peak10_err_pct | 3% | model not built (pending) | | model |
+| idle power, codes 0 and 15 | power.p_mw | 2 mW | 1.32 mW | tt only | power |
+| whole channel, tt | chain.errors | 0 | 0 | tt only | chain |
+| whole channel, every corner | chain.errors | 0 | 0 | 0 at every corner | chain |
+| preamp regulation loop | stab_pre.pm_deg | 45 deg | 81.4 deg | 69.4 deg (ss_cold) | stab_pre |
+| fast OTA loop | stab_fast.pm_deg | 45 deg | 67.8 deg | 63.7 deg (ff_cold) | stab_fast |
+| slow OTA loop | stab_slow.pm_deg | 45 deg | 76.7 deg | 73.7 deg (ff_cold) | stab_slow |
+| track-and-hold buffer | stab_buf.pm_deg | 45 deg | 69.5 deg | 64.5 deg (ff_cold) | stab_buf |
+| bias start-up | startup.i_ratio | 0.95 | 1.000 | 1.000 at every corner | startup |
+| chctl logic, reset, flow | logic.*, flow.* | 0 failures, slack 0 | not built (pending) | | logic, flow |
 
-Other figures of the same runs: A_1pe = 116 mV at code 0 and 296 mV at code 15
-(fast_tp), undershoot 7.1% of the peak (fast_tp), held values within 0.33% of
-full scale of their line at code 15 over 0.33 to 100 p.e. (chain), slow full
-scale 0.57 V for 100 p.e. at code 15 (chain), baselines vbl_f = 1.00 V and
-vbl_s = 0.45 V (startup). The fast peaking time and the threshold spread are
+Other figures of the same runs: A_1pe = 141 mV at code 0 and 346 mV at code 15
+at tt (fast_tp), undershoot 7.8% of the peak at tt and 8.1% at ff_cold
+(fast_tp); the chain's held values lie within 0.33% of full scale of their
+line at tt, and within 1.52%, 1.996% and 0.25% at ss_cold, ss_hot and ff_cold
+(chain, worst_line_pct_fs; the chain counts more than 2% as an error), with a
+code-15 to code-0 gain of 2.83 at tt. Slow full scale is 0.56 V for 100 p.e.
+at code 15 at tt (chain). The fast peaking time and the threshold spread are
 rows on the extracted core; the core is not drawn yet, so their figures here
-are on the schematic.
+are on the schematic. The same benches at seven crossing corners, outside CI,
+are in doc/crossings.rst (`make crossings`).
 
 ![whole channel at tt](doc/channel_tt.png)
 
@@ -73,7 +81,7 @@ The plot is made by `make` from the chain bench at tt (schematic netlists).
 
 `make check` is the test command; `.ci/run` installs what it needs (Python
 packages numpy, scipy, matplotlib and pytest) and calls it. The last CI run on
-a clean clone took WALLTIME.
+a clean clone (the run whose figures are above) took 865 s.
 
 The project needs the sign-off command `signoff` on the PATH, with ngspice and
 the SKY130 kit under PDK_ROOT. Its last line is the verdict: only
