@@ -16,5 +16,5 @@ twice the width took it only to 6 mV.
 Fix: the pair's well on vdd instead of on the tail. The body effect raises the
 pair's threshold where the input is low and Vsb is large, and hardly at the
 top of the window. Over the eleven corners of the locked and crossing sets the
-buffer is within 1.3 mV at 0.25 and 0.9 V, with at least 60 dB of loop gain
+buffer is within 1.6 mV at 0.25 and 0.9 V, with at least 60 dB of loop gain
 and 62 deg of margin (signoff sim benches/crossings.toml stab_buf).
