@@ -31,7 +31,8 @@ benches/gain_ratio.sp: meas/gain_plan.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-check: decks test
+# the decks are committed: tests compare them with their plans before anything regenerates them
+check: test
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 	@echo "== signoff/pending =="
 	@cat signoff/pending

@@ -4,7 +4,9 @@ fast_tp: fast-shaper peaking time for 1 p.e. at gain codes 0 and 15
 
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
-Xdut vdd 0 in g0 g1 g2 g3 vth hold trig qout vbl roc_channel
+* the chip's bias, shared by its channels
+Xbias vdd 0 vn vbl_f vbl_s bias
+Xdut vdd 0 in g0 g1 g2 g3 vth hold trig qout vn vbl_f vbl_s roc_channel
 Cqout qout 0 5p
 Ctrig trig 0 20f
 

@@ -3,21 +3,24 @@ startup: bias after supply ramps of 1 us and 1 ms against a forced start
 * 1 us ramp
 Vfast sfast 0 pwl(0 0 1u {vdd})
 Rfast sfast vfast 0.5
-Xfast vfast 0 pre_f fs_f cmp_f ss_f th_f vblf_f vbls_f bias
+Xfast vfast 0 vn_f vblf_f vbls_f bias
+Xtapsf vfast 0 vn_f pre_f fs_f cmp_f ss_f th_f taps
 Vmf vfast lpre_f 0
 XLf pre_f pre_f lpre_f lpre_f sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * 1 ms ramp
 Vslow sslow 0 pwl(0 0 1m {vdd})
 Rslow sslow vslow 0.5
-Xslow vslow 0 pre_s fs_s cmp_s ss_s th_s vblf_s vbls_s bias
+Xslow vslow 0 vn_s vblf_s vbls_s bias
+Xtapss vslow 0 vn_s pre_s fs_s cmp_s ss_s th_s taps
 Vms vslow lpre_s 0
 XLs pre_s pre_s lpre_s lpre_s sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * forced start: core alone, kicked by a bench current that ends at 200 ns
 Vforced sforced 0 {vdd}
 Rforced sforced vforced 0.5
-Xforced vforced 0 vn_x vp_x pre_x fs_x cmp_x ss_x th_x vblf_x vbls_x bias_core
+Xforced vforced 0 vn_x vp_x vblf_x vbls_x bias_core
+Xtapsx vforced 0 vn_x pre_x fs_x cmp_x ss_x th_x taps
 Ikick vp_x vn_x pwl(0 0 10n 20u 200n 20u 210n 0)
 Vmx vforced lpre_x 0
 XLx pre_x pre_x lpre_x lpre_x sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

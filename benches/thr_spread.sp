@@ -4,7 +4,9 @@ thr_spread: untrimmed trigger threshold at gain code 0, in p.e.
 
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
-Xdut vdd 0 in g0 g1 g2 g3 vth hold trig qout vbl roc_channel
+* the chip's bias, shared by its channels
+Xbias vdd 0 vn vbl_f vbl_s bias
+Xdut vdd 0 in g0 g1 g2 g3 vth hold trig qout vn vbl_f vbl_s roc_channel
 Cqout qout 0 5p
 Ctrig trig 0 20f
 Vvth vths 0 0.3
@@ -30,14 +32,14 @@ Xp in 0 qpe pmt_scaled q=160f t0=200n
 .param vth_offset=23.5m
 .csparam offset={vth_offset}
 .csparam supply={vdd}
-.save v(xdut.fsout) v(trig) v(vbl) v(xdut.xcmp.o2)
+.save v(xdut.fsout) v(trig) v(vbl_f) v(xdut.xcmp.o2)
 .control
 set num_threads=1
 * each analysis opens its own plot, so results are kept as variables
 
 * threshold a fixed offset below the baseline reference
 op
-let vth_set = v(vbl) - offset
+let vth_set = v(vbl_f) - offset
 let half = supply/2
 set vth_set = "$&vth_set"
 set half = "$&half"

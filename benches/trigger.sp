@@ -4,7 +4,9 @@ trigger: 53 fC fires and 1 us without charge stays silent, gain codes 0 and 15
 
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
-Xdut vdd 0 in g0 g1 g2 g3 vth hold trig qout vbl roc_channel
+* the chip's bias, shared by its channels
+Xbias vdd 0 vn vbl_f vbl_s bias
+Xdut vdd 0 in g0 g1 g2 g3 vth hold trig qout vn vbl_f vbl_s roc_channel
 Cqout qout 0 5p
 Ctrig trig 0 20f
 
@@ -32,7 +34,7 @@ Xcal anode 0 pmt_pulse q={cal*160f} t0=1.5u
 Xlo anode 0 pmt_pulse q={(1-cal)*53f} t0=1.5u
 Xhi anode 0 pmt_pulse q={(1-cal)*53f} t0=5u
 
-.save i(vpmt) v(xdut.fsout) v(trig) v(g3) v(vbl)
+.save i(vpmt) v(xdut.fsout) v(trig) v(g3) v(vbl_f)
 .control
 set num_threads=1
 set wr_singlescale
@@ -42,7 +44,7 @@ set wr_vecnames
 tran 0.2n 1.7u 0 20n
 meas tran base avg v(xdut.fsout) from=1u to=1.48u
 meas tran low min v(xdut.fsout) from=1.48u to=1.6u
-meas tran reference avg v(vbl) from=1u to=1.48u
+meas tran reference avg v(vbl_f) from=1u to=1.48u
 let a1pe = base - low
 if a1pe < 10m
   echo "error: calibration pulse gave no fast signal"

@@ -1,4 +1,4 @@
-* bias: constant-gm reference, start-up, block currents and baseline references
+* bias: constant-gm reference, start-up and baseline references, one a chip
 
 * Core and baseline resistors. The baselines are taps on two stacked low-Vt
 * diodes in weak inversion (about -0.9 mV/K) plus I*R of the PTAT core current,
@@ -9,7 +9,7 @@
 .param bias_rd2_l=243
 .param bias_rd3_l=200
 
-.subckt bias_core vdd vss vn vp ib_pre ib_fs ib_cmp ib_ss ib_th vbl_f vbl_s
+.subckt bias_core vdd vss vn vp vbl_f vbl_s
 
 * beta multiplier, 5 uA a branch
 * pfet_01v8_lvt: the standard pfet needs 1.2 V at this density, too much at 1.62 V
@@ -24,18 +24,6 @@ XN2c vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16
 XN2d vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * sets 5 uA: dVgs of the 4:1 pair over R
 XRS vs vss vss sky130_fd_pr__res_high_po w=1 l={bias_rs_l}
-
-* block sinks, 10 uA each: two units of M1
-XPRE1 ib_pre vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPRE2 ib_pre vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XFS1 ib_fs vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XFS2 ib_fs vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCMP1 ib_cmp vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XCMP2 ib_cmp vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSS1 ib_ss vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSS2 ib_ss vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTH1 ib_th vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XTH2 ib_th vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * baseline stack, 10 uA
 XPF1 rf vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -73,7 +61,7 @@ XS1 vp st vn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cwst st vss 5f
 .ends bias_start
 
-.subckt bias vdd vss ib_pre ib_fs ib_cmp ib_ss ib_th vbl_f vbl_s
-Xcore vdd vss vn vp ib_pre ib_fs ib_cmp ib_ss ib_th vbl_f vbl_s bias_core
+.subckt bias vdd vss vn vbl_f vbl_s
+Xcore vdd vss vn vp vbl_f vbl_s bias_core
 Xstart vdd vss vn vp bias_start
 .ends bias

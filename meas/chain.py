@@ -16,7 +16,7 @@ from meas.signal import count_in, line_deviation, rising_edges
 from meas.waves import read_wrdata
 
 LIMIT_PCT_FS = 2.0
-COLUMNS = ["v(in)", "v(xdut.fsout)", "v(trig)", "v(xdut.ssout)", "v(qout)", "v(vbl)", "v(hold)"]
+COLUMNS = ["v(in)", "v(xdut.fsout)", "v(trig)", "v(xdut.ssout)", "v(qout)", "v(vbl_f)", "v(hold)"]
 
 
 @dataclass
@@ -99,7 +99,7 @@ def evaluate(waves, vdd, pulses, loads, end):
                 f"{pct:+.2f}% of full scale from the line{' (off the line)' if off else ''}")
 
     settled = t >= planned.SETTLE - 500e-9
-    vbl = waves["v(vbl)"][settled]
+    vbl = waves["v(vbl_f)"][settled]
     result.vbl_excursion = float(np.max(np.abs(vbl - vbl[0])))
     return result
 

@@ -94,7 +94,9 @@ def deck():
         "Vsup vsup 0 {vdd}",
         "Rsup vsup vdd 0.5",
         "",
-        "Xdut vdd 0 in g0 g1 g2 g3 vth hold trig qout vbl roc_channel",
+        "* the chip's bias, shared by its channels",
+        "Xbias vdd 0 vn vbl_f vbl_s bias",
+        "Xdut vdd 0 in g0 g1 g2 g3 vth hold trig qout vn vbl_f vbl_s roc_channel",
         "* next stage on qout, logic input on trig",
         "Cqout qout 0 5p",
         "Ctrig trig 0 20f",
@@ -122,7 +124,7 @@ def deck():
     cal_end = first + 300e-9
     lines += [
         "",
-        ".save v(in) v(xdut.fsout) v(trig) v(xdut.ssout) v(qout) v(vbl) v(hold) i(vsup)",
+        ".save v(in) v(xdut.fsout) v(trig) v(xdut.ssout) v(qout) v(vbl_f) v(hold) i(vsup)",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -132,7 +134,7 @@ def deck():
         f"tran 0.2n {cal_end:.6g} 0 20n",
         f"meas tran base avg v(xdut.fsout) from={first - 500e-9:.6g} to={first - 20e-9:.6g}",
         f"meas tran low min v(xdut.fsout) from={first - 20e-9:.6g} to={first + 100e-9:.6g}",
-        f"meas tran reference avg v(vbl) from={first - 500e-9:.6g} to={first - 20e-9:.6g}",
+        f"meas tran reference avg v(vbl_f) from={first - 500e-9:.6g} to={first - 20e-9:.6g}",
         "let a1pe = base - low",
         "if a1pe < 10m",
         "  echo \"error: calibration pulse gave no fast signal\"",
@@ -147,7 +149,7 @@ def deck():
         "reset",
         "alter vvth dc = $&vth_cal",
         f"tran 0.2n {end:.6g} 0 20n",
-        "wrdata chain.dat v(in) v(xdut.fsout) v(trig) v(xdut.ssout) v(qout) v(vbl) v(hold) i(vsup)",
+        "wrdata chain.dat v(in) v(xdut.fsout) v(trig) v(xdut.ssout) v(qout) v(vbl_f) v(hold) i(vsup)",
         ".endc",
         ".end",
     ]

@@ -119,7 +119,7 @@ def chain_waves(shift_held=None, drop=None, extra=None, double=None):
             start = p.time + chain_plan.HOLD_DELAY
             qout[(t >= start) & (t < start + chain_plan.HOLD_LENGTH)] = value
     flat = np.full_like(t, 0.9)
-    waves = {"time": t, "v(trig)": trig, "v(qout)": qout, "v(vbl)": flat}
+    waves = {"time": t, "v(trig)": trig, "v(qout)": qout, "v(vbl_f)": flat}
     return waves, pulses, loads, end
 
 
