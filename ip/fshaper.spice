@@ -61,6 +61,10 @@ Xcl out vss sky130_fd_pr__cap_mim_m3_1 w={fs_cl_w} l={fs_cl_w}
 Cw_out out vss 10f
 .ends fs_ota
 
+* overload clamp: W gives about 1 mA at 0.7 V over its onset
+.param fs_clamp_w = 80
+.param fs_clamp_l = 440
+
 .subckt fshaper vdd vss ifast fsout vbl ib
 Xota vdd vss vblf inm fsout ib vcp fs_ota
 
@@ -79,6 +83,21 @@ Xstand ifast gx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 
 * 90 kHz gate filter: bias-line noise would otherwise dominate at fsout
 Xrflt vcp gx vss sky130_fd_pr__res_high_po w=0.35 l=502
 Xcflt vdd gx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* overload clamp on X
+* Without it 100 p.e. takes X to the rail, C_c takes 0.3 pC and fsout is still
+* 36 mV high 200 ns later, so 0.33 p.e. is lost. The clamp starts about 0.5 V
+* above X's rest, just over the window, and its onset tracks the standing
+* current and the poly sheet: a copy of the standing source runs through a
+* 1/16 replica of the clamp into a poly resistor.
+Xclamp vss vclamp ifast vdd sky130_fd_pr__pfet_01v8_lvt w={fs_clamp_w} l=0.35 nf=8 ad={0.29*fs_clamp_w/8*5} as={0.29*fs_clamp_w/8*4} pd={2*fs_clamp_w/8*5+2.9} ps={2*fs_clamp_w/8*4+2.32}
+* 2 uA copy of the standing source
+Xcsrc crep gx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xcrep vclamp vclamp crep vdd sky130_fd_pr__pfet_01v8_lvt w={fs_clamp_w/16} l=0.35 ad={0.29*fs_clamp_w/16} as={0.29*fs_clamp_w/16} pd={2*fs_clamp_w/16+0.58} ps={2*fs_clamp_w/16+0.58}
+* 210k: vclamp near 0.42 V at tt
+Xcres vclamp vss vss sky130_fd_pr__res_high_po w={fs_r_w} l={fs_clamp_l}
+* 0.3 pF holds vclamp against the clamp's gate coupling
+Xcdec vclamp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * coupling and feedback
 * C_c 4.4 pF, R_in 22.6k: tau_c 100 ns, tail back through R_in + R_X in 300 ns
