@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHAIN_RUN := build/signoff/channel.sim.chain/spec/chain/tt
 
-.PHONY: all channel decks test check crossings
+.PHONY: all channel decks test check crossings layout
 all: channel
 
 # whole channel at tt: trigger times, held values and a plot
@@ -32,7 +32,12 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the decks are committed: tests compare them with their plans before anything regenerates them
-check: test
+check: test layout
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 	@echo "== signoff/pending =="
 	@cat signoff/pending
+
+# drawn core: build/gds/comp.gds, build/gds/fshaper.gds and a picture of both
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout:
+	$(LAYOUT_PYTHON) layout/core.py build/gds doc/core.png

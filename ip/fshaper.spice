@@ -1,8 +1,8 @@
 * fshaper: fast CR-RC shaper, X node, AC coupling and active RC
 
 * shaping network, shared with benches/stab_fast.sp
-* X: 45.3k || 22.6k through C_c; C_X 0.05p + 15f wire + the preamp's ifast pin
-* (about 0.2 pF at code 15): tau1 near 5 ns
+* X: 45.3k || 22.6k through C_c; C_X 0.05p, the drawn wiring and the preamp's
+* ifast pin (about 0.2 pF at code 15): tau1 near 5 ns
 .param fs_r_w = 0.69
 .param fs_rx_l = 94.9
 .param fs_rin_l = 46.8
@@ -11,9 +11,9 @@
 .param fs_cc_w = 46.9
 .param fs_cf_w = 6.0
 .param fs_cl_w = 10
+* wire-load estimates, for benches that rebuild the network from these parameters
 .param fs_wire_x = 15f
 .param fs_wire_inm = 10f
-* the two wire loads above are estimates, ideal capacitors
 
 .subckt fs_ota vdd vss inp inm out ib vcp
 * bias from ib
@@ -57,8 +57,6 @@ Xm2 b2 a vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps
 * compensation
 * 0.2 pF holds the loop near 65 MHz: less wideband noise, 72 deg instead of 62
 Xcl out vss sky130_fd_pr__cap_mim_m3_1 w={fs_cl_w} l={fs_cl_w}
-* output wire estimate
-Cw_out out vss 10f
 .ends fs_ota
 
 * overload clamp: W gives about 1 mA at 0.7 V over its onset
@@ -77,7 +75,6 @@ Xcvf vss vblf vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 p
 * 45k: 8 uA rest current puts X near 0.37 V, 0.85 V to rise
 Xrx ifast vss vss sky130_fd_pr__res_high_po w={fs_r_w} l={fs_rx_l}
 Xcx ifast vss sky130_fd_pr__cap_mim_m3_1 w={fs_cx_w} l={fs_cx_w}
-Cw_x ifast vss {fs_wire_x}
 * 1.7 x the vcp diode, Vdsat 0.4 V
 Xstand ifast gx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.9 l=2 ad=0.551 as=0.551 pd=4.38 ps=4.38
 * 90 kHz gate filter: bias-line noise would otherwise dominate at fsout
@@ -105,7 +102,9 @@ Xcc ifast m sky130_fd_pr__cap_mim_m3_1 w={fs_cc_w} l={fs_cc_w}
 Xrin m inm vss sky130_fd_pr__res_high_po w={fs_r_w} l={fs_rin_l}
 * R_f 36.9k, C_f 0.077 pF: tau2 2.8 ns, the OTA adds the rest; 138 mV a p.e.
 * at code 0. At 0.126 pF (4.6 ns) the peaking time was 15.3 ns at ss_hot.
-Xrf inm fsout vss sky130_fd_pr__res_high_po w={fs_r_w} l={fs_rf_l}
+* two units in series, so that both ends leave the resistor array on the
+* side of the OTA; the second head adds about 0.4k
+Xrf1 inm rf vss sky130_fd_pr__res_high_po w={fs_r_w} l={fs_rf_l/2}
+Xrf2 rf fsout vss sky130_fd_pr__res_high_po w={fs_r_w} l={fs_rf_l/2}
 Xcf inm fsout sky130_fd_pr__cap_mim_m3_1 w={fs_cf_w} l={fs_cf_w}
-Cw_inm inm vss {fs_wire_inm}
 .ends fshaper
