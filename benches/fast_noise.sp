@@ -10,7 +10,7 @@ Xdut vdd 0 in g0 g1 g2 g3 vth hold trig qout vn vbl_f vbl_s roc_channel
 Cqout qout 0 5p
 Ctrig trig 0 20f
 
-* comparator as load, threshold below the baseline as in use
+* comparator as load, threshold set below the baseline after the calibration
 Vvth vths 0 dc 0.3 ac 1
 Rvth vths vth 10k
 Vhold holds 0 0
@@ -34,19 +34,21 @@ Vpmt in anode 0
 * .save is left out: it would also drop the noise vectors
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
-* A_1pe at code 0
+* The comparator loads fsout by a few percent more near its working point than
+* with vth far below, so vth starts 0.17 of the design A_1pe (120 mV) below vbl_f.
+op
+let vth_start = v(vbl_f) - 20.4m
+alter vvth dc = $&vth_start
+
+* A_1pe at code 0, read by meas.calibration, and the threshold as in use
 tran 0.2n 1.7u 0 20n
-meas tran base avg v(xdut.fsout) from=1u to=1.48u
-meas tran low min v(xdut.fsout) from=1.48u to=1.6u
-let a1pe = base - low
-if a1pe < 10m
-  echo "error: 1 p.e. gave no fast signal"
-  quit 1
-end
-* kept as variables: the next analyses open plots of their own
-set amplitude = "$&a1pe"
-set baseline = "$&base"
+wrdata fast_noise_cal.dat v(xdut.fsout) v(vbl_f)
+shell PYTHONPATH=$ROOT python3 -m meas.calibration fast_noise_cal.dat fast_noise_cal.ngs 1.5e-6
+source fast_noise_cal.ngs
+alter vvth dc = $vth_cal
 
 * noise at code 15; the default solver, since KLU breaks .noise
 alter vg0 dc = $&supply
@@ -55,16 +57,14 @@ alter vg2 dc = $&supply
 alter vg3 dc = $&supply
 op
 let vfs = v(xdut.fsout)
-if abs(vfs - $baseline) > 50m
+if abs(vfs - $fast_baseline) > 50m
   echo "error: the code 15 operating point is not the baseline of the transient"
   quit 1
 end
+* noise leaves its integrated plot as the current one
 noise v(xdut.fsout) vvth dec 20 1k 5g
-setplot noise2
 let noise_uv = onoise_total*1e6
-let noise_pe = onoise_total/$amplitude
-let a1pe_mv = $amplitude*1e3
-echo "a1pe_mv = $&a1pe_mv"
+let noise_pe = onoise_total/$a1pe
 echo "noise_uv = $&noise_uv"
 echo "noise_pe = $&noise_pe"
 .endc

@@ -10,7 +10,7 @@ Xdut vdd 0 in g0 g1 g2 g3 vth hold trig qout vn vbl_f vbl_s roc_channel
 Cqout qout 0 5p
 Ctrig trig 0 20f
 
-* comparator as load only: threshold far below the baseline
+* comparator as load, its threshold set below the baseline as in use
 Vvth vths 0 0.3
 Rvth vths vth 10k
 Vhold holds 0 0
@@ -32,11 +32,17 @@ Vpmt in anode 0
 Xp0 anode 0 pmt_pulse q=160f t0=1.5u
 Xp15 anode 0 pmt_pulse q=160f t0=3.5u
 
-.save i(vpmt) v(xdut.fsout) v(g3)
+.save i(vpmt) v(xdut.fsout) v(g3) v(vbl_f)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* The comparator loads fsout by a few percent more near its working point than
+* with vth far below, so vth starts 0.17 of the design A_1pe (120 mV) below vbl_f.
+op
+let vth_start = v(vbl_f) - 20.4m
+alter vvth dc = $&vth_start
+
 tran 0.1n 4u 0 10n
 wrdata fast_tp.dat i(vpmt) v(xdut.fsout) v(g3)
 .endc

@@ -11,7 +11,7 @@ Cqout qout 0 5p
 Ctrig trig 0 20f
 Xanode in 0 pmt_anode
 
-* threshold below the baseline, as in use; track mode
+* threshold below the baseline as in use (set after the operating point); track mode
 Vvth vths 0 0.3
 Rvth vths vth 10k
 Vhold holds 0 0
@@ -28,9 +28,14 @@ Rg2 g2s g2 1k
 Rg3 g3s g3 1k
 
 .csparam supply={vdd}
-.save i(vsup)
+.save i(vsup) v(vbl_f)
 .control
 set num_threads=1
+* vth 0.17 of the design A_1pe (120 mV) below vbl_f
+op
+let vth_start = v(vbl_f) - 20.4m
+alter vvth dc = $&vth_start
+
 * idle power from a transient, after settling (an operating point can pick a dead state)
 tran 1n 5.5u 0 20n
 meas tran i0 avg i(vsup) from=2u to=3u

@@ -10,7 +10,7 @@ Xdut vdd 0 in g0 g1 g2 g3 vth hold trig qout vn vbl_f vbl_s roc_channel
 Cqout qout 0 5p
 Ctrig trig 0 20f
 
-* threshold from the bench, set after the calibration run
+* threshold from the bench, set before and after the calibration run
 Vvth vths 0 0.3
 Rvth vths vth 10k
 Vhold holds 0 0
@@ -40,23 +40,21 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* calibration: A_1pe from 1 p.e. at code 0
+* The comparator loads fsout by a few percent more near its working point than
+* with vth far below, so vth starts 0.17 of the design A_1pe (120 mV) below vbl_f.
+op
+let vth_start = v(vbl_f) - 20.4m
+alter vvth dc = $&vth_start
+
+* calibration: A_1pe from 1 p.e. at code 0, read by meas.calibration
 tran 0.2n 1.7u 0 20n
-meas tran base avg v(xdut.fsout) from=1u to=1.48u
-meas tran low min v(xdut.fsout) from=1.48u to=1.6u
-meas tran reference avg v(vbl_f) from=1u to=1.48u
-let a1pe = base - low
-if a1pe < 10m
-  echo "error: calibration pulse gave no fast signal"
-  quit 1
-end
-let vth_cal = reference - 0.17*a1pe
-let a1pe_mv = a1pe*1e3
-echo "a1pe_mv = $&a1pe_mv"
+wrdata trigger_cal.dat v(xdut.fsout) v(vbl_f)
+shell PYTHONPATH=$ROOT python3 -m meas.calibration trigger_cal.dat trigger_cal.ngs 1.5e-6
+source trigger_cal.ngs
 
 alterparam cal=0
 reset
-alter vvth dc = $&vth_cal
+alter vvth dc = $vth_cal
 tran 0.2n 7u 0 20n
 wrdata trigger.dat i(vpmt) v(trig) v(g3)
 .endc

@@ -10,7 +10,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from meas import chain_plan as planned  # noqa: E402
-from meas.chain import COLUMNS  # noqa: E402
 from meas.waves import read_wrdata  # noqa: E402
 
 PANELS = [("v(in)", "in (V)"), ("v(xdut.fsout)", "fsout (V)"), ("v(trig)", "trig (V)"),
@@ -18,7 +17,7 @@ PANELS = [("v(in)", "in (V)"), ("v(xdut.fsout)", "fsout (V)"), ("v(trig)", "trig
 
 
 def plot(data, target, title):
-    waves = read_wrdata(data, COLUMNS)
+    waves = read_wrdata(data, [name for name, _ in PANELS])
     t = waves["time"]
     pulses = [pulse for pulse in planned.plan()[0]
               if pulse.code == 0 and pulse.counted and pulse.pe in (1, 10)]

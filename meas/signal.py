@@ -32,7 +32,9 @@ def extremum(t, v, t0, t1, sign):
     """Time and value of the maximum (sign +1) or minimum (sign -1) in [t0, t1].
 
     The sample at the extremum and its two neighbours are fitted by a parabola,
-    which places the peak between samples.
+    which places the peak between samples. An extremum on either edge of the
+    window is an error: the waveform there is still moving towards it, so the
+    true peak lies outside.
     """
     if sign not in (1, -1):
         raise ValueError("sign must be +1 or -1")
@@ -43,7 +45,7 @@ def extremum(t, v, t0, t1, sign):
         raise ValueError(f"fewer than three samples in {t0} to {t1}")
     k = inside[np.argmax(sign * v[inside])]
     if k == inside[0] or k == inside[-1]:
-        return t[k], v[k]
+        raise ValueError(f"the extremum in {t0:.6g} to {t1:.6g} lies on the window's edge, at {t[k]:.6g}")
     # parabola in time relative to the middle sample
     ua, uc = t[k - 1] - t[k], t[k + 1] - t[k]
     va, vb, vc = sign * v[k - 1], sign * v[k], sign * v[k + 1]
@@ -98,3 +100,18 @@ def pulse_peaks(t, i, level):
     starts = np.nonzero(above[1:] & ~above[:-1])[0] + 1
     stops = np.nonzero(~above[1:] & above[:-1])[0] + 1
     return np.array([t[start + np.argmax(magnitude[start:stop])] for start, stop in zip(starts, stops)])
+
+
+def pulse_height(t, v, start, search, sign, before=(300e-9, 20e-9)):
+    """Time of a pulse's extremum in [start, start + search], its baseline, and its height.
+
+    The baseline is v's mean over [start - before[0], start - before[1]]. The
+    height counts in the direction of sign and must be positive.
+    """
+    baseline = mean_in(t, v, start - before[0], start - before[1])
+    time, value = extremum(t, v, start, start + search, sign)
+    height = sign * (value - baseline)
+    if not height > 0:
+        direction = "upward" if sign > 0 else "downward"
+        raise ValueError(f"no {direction} pulse in {start:.6g} to {start + search:.6g}")
+    return time, baseline, height

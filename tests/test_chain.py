@@ -1,0 +1,168 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from meas import chain, chain_plan
+from tests.helpers import spec_row
+
+BENCHES = Path(__file__).parent.parent / "benches"
+SLOPE = {0: 0.002, 15: 0.002 * 2.875}  # held volts a p.e.
+ZERO = {0: 0.896, 15: 0.882}
+HOLD = 162e-9
+
+
+def pulse_at(code, pe, counted=True):
+    return next(p for p in chain_plan.plan()[0] if p.code == code and p.pe == pe and p.counted == counted)
+
+
+def chain_waves(compression=None, shift=None, drop=(), extra=None, double=None, no_hold=None):
+    """Waveforms of the chain bench: a trigger for each charge, a hold strobe at
+    the slow peak and the held value on qout.
+
+    compression: {code: c}, a slow gain that falls by c x pe/100, so by c at
+    100 p.e.; shift: a slot whose held value moves up by 3% of its code's full
+    scale; drop: slots that do not fire; no_hold: a slot without its strobe.
+    """
+    compression = compression or {}
+    pulses, loads, end = chain_plan.plan()
+    t = np.arange(0, end + 100e-9, 0.5e-9)
+    trig = np.zeros_like(t)
+    hold = np.zeros_like(t)
+    qout = np.zeros_like(t)
+    ssout = np.zeros_like(t)
+    for code in chain_plan.CODES:
+        first = min(p.time for p in pulses if p.code == code)
+        qout[t >= first - 1e-6] = ZERO[code]
+        ssout[t >= first - 1e-6] = ZERO[code]
+    rises = [p.time + 20e-9 for p in pulses if p.pe and p not in drop]
+    rises += [extra] if extra is not None else []
+    rises += [double.time + 80e-9] if double is not None else []
+    for rise in rises:
+        trig[(t >= rise) & (t < rise + 30e-9)] = 1.8
+    for p in pulses:
+        if not p.pe:
+            value = ZERO[p.code]
+        else:
+            value = ZERO[p.code] - SLOPE[p.code] * p.pe * (1 - compression.get(p.code, 0) * p.pe / 100)
+            x = np.clip((t - p.time) / (HOLD / 2), 0, None)
+            ssout -= SLOPE[p.code] * p.pe * (x / 2) ** 2 * np.exp(2 - x)
+        if p == shift:
+            value += 0.03 * SLOPE[p.code] * 100
+        if p.counted and p != no_hold:
+            strobe = (t >= p.time + HOLD) & (t < p.time + HOLD + chain_plan.HOLD_LENGTH)
+            hold[strobe] = 1.8
+            qout[strobe] = value
+    flat = np.full_like(t, 0.998)
+    waves = {"time": t, "v(trig)": trig, "v(hold)": hold, "v(qout)": qout, "v(xdut.ssout)": ssout,
+             "v(xdut.fsout)": flat, "v(vbl_f)": flat}
+    return waves, pulses, loads, end
+
+
+def figures(result):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in chain.report(result) if " = " in line}
+
+
+def test_chain_clean_sequence():
+    waves, pulses, loads, end = chain_waves()
+    found = figures(chain.evaluate(waves, 1.8, pulses, loads, end))
+    assert found["errors"] == 0
+    assert found["gain15_over_0"] == pytest.approx(2.875, rel=1e-4)
+    assert found["gain_100_10"] == pytest.approx(1, abs=1e-4)
+    assert found["recovered"] == 1
+    assert found["hold_skew_ns"] < 1
+    assert found["held_100_c15_v"] == pytest.approx(ZERO[15] - SLOPE[15] * 100, abs=1e-4)
+    assert found["floor_margin_mv"] == pytest.approx((ZERO[15] - SLOPE[15] * 100 - 0.25) * 1e3, abs=0.1)
+
+
+def test_chain_counts_each_kind_of_error():
+    small = pulse_at(0, 0.33)
+    cases = [
+        (dict(drop=(small,)), "missed"),
+        (dict(extra=pulse_at(15, 0).time + 300e-9), "false_triggers"),
+        (dict(double=small), "extra"),
+        (dict(shift=pulse_at(15, 70)), "off_line"),
+    ]
+    for change, kind in cases:
+        waves, pulses, loads, end = chain_waves(**change)
+        result = chain.evaluate(waves, 1.8, pulses, loads, end)
+        assert getattr(result, kind) == 1, kind
+        assert result.errors == 1, kind
+
+
+@pytest.mark.parametrize("code", [0, 15])
+def test_chain_slow_gain_sees_a_droop_at_either_code(code):
+    waves, pulses, loads, end = chain_waves(compression={code: 0.10})
+    found = figures(chain.evaluate(waves, 1.8, pulses, loads, end))
+    assert found[f"gain_100_10_c{code}"] == pytest.approx(0.90 / 0.99, abs=1e-3)
+    assert found[f"gain_100_10_c{15 - code}"] == pytest.approx(1.0, abs=1e-3)
+    assert found["gain_100_10"] == pytest.approx(0.90 / 0.99, abs=1e-3)
+    assert found["gain_100_10"] < spec_row("slow_gain_100_10")["min"]
+
+
+@pytest.mark.parametrize("code", [0, 15])
+def test_chain_line_alone_misses_a_five_percent_droop(code):
+    waves, pulses, loads, end = chain_waves(compression={code: 0.05})
+    result = chain.evaluate(waves, 1.8, pulses, loads, end)
+    assert result.off_line == 0
+    assert result.errors == 0
+    assert 0.5 < result.worst_pct_fs < 2
+    assert figures(result)["gain_100_10"] == pytest.approx(0.95 / 0.995, abs=1e-3)
+    assert figures(result)["gain_100_10"] < spec_row("slow_gain_100_10")["min"]
+
+
+@pytest.mark.parametrize("code", [0, 15])
+def test_chain_recovery_must_fire_at_both_codes(code):
+    waves, pulses, loads, end = chain_waves(drop=(pulse_at(code, 0.33, counted=False),))
+    result = chain.evaluate(waves, 1.8, pulses, loads, end)
+    assert result.recovered == {code: 0, 15 - code: 1}
+    assert figures(result)["recovered"] == 0
+    assert result.errors == 0
+
+
+def test_chain_refuses_a_missing_hold_strobe():
+    waves, pulses, loads, end = chain_waves(no_hold=pulse_at(15, 40))
+    with pytest.raises(ValueError, match="hold strobe"):
+        chain.evaluate(waves, 1.8, pulses, loads, end)
+
+
+def test_chain_refuses_held_values_that_rise_with_charge():
+    waves, pulses, loads, end = chain_waves()
+    waves["v(qout)"] = 2 * ZERO[0] - waves["v(qout)"]
+    with pytest.raises(ValueError, match="does not fall"):
+        chain.evaluate(waves, 1.8, pulses, loads, end)
+
+
+def test_chain_refuses_short_run():
+    waves, pulses, loads, end = chain_waves()
+    keep = waves["time"] < end / 2
+    short = {name: values[keep] for name, values in waves.items()}
+    with pytest.raises(ValueError):
+        chain.evaluate(short, 1.8, pulses, loads, end)
+
+
+def test_chain_plan_large_before_small_at_both_codes():
+    pulses = chain_plan.plan()[0]
+    for code in (0, 15):
+        charged = [p.pe for p in pulses if p.code == code and p.counted and p.pe]
+        assert charged == [100, 70, 40, 10, 1, 0.33]
+        recovery = [p for p in pulses if p.code == code and not p.counted]
+        big = pulse_at(code, 100)
+        assert [p.time - big.time for p in recovery] == [pytest.approx(200e-9)]
+
+
+# The decks are committed and the check target runs these tests before it
+# regenerates anything, so a plan edited without its deck fails here.
+def test_chain_deck_matches_its_plan():
+    assert (BENCHES / "chain.sp").read_text() == chain_plan.deck()
+
+
+def test_chain_deck_follows_the_plan(monkeypatch):
+    before = chain_plan.deck()
+    monkeypatch.setattr(chain_plan, "SPACING", chain_plan.SPACING + 1e-6)
+    assert chain_plan.deck() != before
+
+
+def test_gain_ratio_deck_matches_its_plan():
+    from meas import gain_plan
+    assert (BENCHES / "gain_ratio.sp").read_text() == gain_plan.deck()
