@@ -30,3 +30,23 @@ ff_cold     15.2, 16.2                      -35.1 mV (-25.6)
 The clamp takes 2.7% off 1 p.e. at code 15 at tt (338 against 347 mV). The
 chain bench's recovery row judges the case at every corner; ss_cold is the
 one with the least margin.
+
+With the benches' calibration at the working threshold and the drawn fast
+shaper, A_1pe at tt is 119 mV and the threshold sits 20.2 mV under vbl_f. The
+chain (tt, fshaper and comp extracted, preamp schematic) then reads fsout
+17.2 mV high 190 ns after 100 p.e. at code 0, and 0.33 p.e. reaches 3.5 mV
+past the threshold without firing: fast_recovery is not met. Two more
+attempts on the clamp, chain at tt:
+
+========================  ================  =====================  =========
+clamp                     offset at 190 ns  0.33 p.e. past vth     A_1pe
+========================  ================  =====================  =========
+W 80, onset +0.5 V        17.2 mV           3.5 mV, not fired      119.1 mV
+W 160, onset +0.5 V       16.7 mV           3.1 mV, not fired      114.2 mV
+W 80, onset 60 mV lower   15.5 mV           5.0 mV, not fired      119.1 mV
+========================  ================  =====================  =========
+
+A wider clamp loads X and costs amplitude; a lower onset starts to eat into
+1 p.e. at code 15. The passive clamp has reached what it can do, so the row
+stays open; the next step is a baseline restorer that holds node m, not a
+stronger clamp.
