@@ -37,7 +37,7 @@ check: test layout
 	@echo "== signoff/pending =="
 	@cat signoff/pending
 
-# drawn core: build/gds/comp.gds, build/gds/fshaper.gds and a picture of both
+# drawn core: build/gds/preamp.gds, fshaper.gds and comp.gds, and a picture of the three
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout:
 	$(LAYOUT_PYTHON) layout/core.py build/gds doc/core.png

@@ -39,8 +39,6 @@ XCAC in load_gate sky130_fd_pr__cap_mim_m3_1 w={pre_cac_w} l={pre_cac_l}
 * lead-lag: 4.6 kOhm sets the open-input crossover, 80 deg at tt
 XRZ cg_gate zero vss sky130_fd_pr__res_high_po w=0.35 l={pre_rz_l}
 XCZ zero vss sky130_fd_pr__cap_mim_m3_1 w={pre_cz_w} l={pre_cz_l}
-* estimated wire load
-CWG cg_gate vss 5f
 .ends preamp_reg
 
 * mirror device alone: input diode, cascode-bias and tracking replicas
@@ -238,24 +236,6 @@ XKS3 vss sink_gate sink_on3 islow preamp_sink8
 XKS2 vss sink_gate sink_on2 islow preamp_sink4
 XKS1 vss sink_gate sink_on1 islow preamp_sink2
 XKS0 vss sink_gate sink_on0 islow preamp_sink
-
-* estimated wire loads
-CWGL gate vss 100f
-CWIN in vss 20f
-CWFO ifast vss 20f
-CWSO islow vss 20f
-CWFC fast_casc vss 30f
-CWSC slow_casc vss 30f
-CWFX fast_x vss 15f
-CWFX3 fast_x3 vss 15f
-CWFX2 fast_x2 vss 10f
-CWFX1 fast_x1 vss 5f
-CWFX0 fast_x0 vss 5f
-CWSX slow_x vss 10f
-CWSX3 slow_x3 vss 10f
-CWSX2 slow_x2 vss 5f
-CWSX1 slow_x1 vss 5f
-CWSX0 slow_x0 vss 5f
 .ends preamp_core
 
 .subckt preamp vdd vss in g0 g1 g2 g3 ifast islow ib

@@ -1,8 +1,9 @@
-"""Drawn core of the readout channel: comparator and fast shaper as SKY130 shapes."""
+"""Drawn core of the readout channel: preamplifier, fast shaper and comparator as SKY130 shapes."""
 
 import os
 import re
 import sys
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
@@ -25,12 +26,17 @@ TAP_GAP = 0.30     # implants of diffusion and tap meet halfway
 BAR_TOP = 0.25     # poly past the diffusion down to the gate bar
 BAR = 0.33         # gate bar: licon with 0.08 above and below
 STRIP_GAP = 0.30
+STACK_GAP = 0.36    # uncontacted diffusion between two gates in series
+BREAK = 0.30        # a cut in a strip's diffusion
+GATE_PITCH = 4.0    # a long gate bar gets a contact and a pin this often
+MIRROR_ROWS = 2
 ITEM_GAP = 1.0     # between the devices of a row; nwells reach halfway and merge
 
 # wiring
 WIRE = 0.26        # met1 stub and met2 track: a via with 0.055 each side
 PITCH = 0.50
 STUB_END = 0.16    # via half-width and its 0.085 end enclosure
+STRAP_PITCH = 40.0
 
 # res_high_po
 HEAD = 2.16        # 2.0 um contact slot with 0.08 each end
@@ -69,8 +75,13 @@ def _number(text, params):
     return float(match[1]) * scale.get((match[2] or "").lower(), 1)
 
 
+class Subcircuit(dict):
+    """Devices and instances by name, as {name: (nets, model, sizes)}, with the port list."""
+    ports = ()
+
+
 def read_spice(*paths):
-    """Subcircuits as {name: {device: (nets, model, sizes)}}, sizes evaluated from .param lines."""
+    """Subcircuits by name, sizes evaluated from .param lines."""
     params, cells, current = {}, {}, None
     for path in paths:
         text = re.sub(r"\n\+", " ", Path(path).read_text())
@@ -83,7 +94,8 @@ def read_spice(*paths):
                 for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
                     params[name] = _number(value, params)
             elif words[0].lower() == ".subckt":
-                current = cells.setdefault(words[1], {})
+                current = cells.setdefault(words[1], Subcircuit())
+                current.ports = [word for word in words[2:] if "=" not in word]
             elif words[0].lower() == ".ends":
                 current = None
             elif current is not None:
@@ -93,32 +105,76 @@ def read_spice(*paths):
     return cells
 
 
+def flatten(cells, name, prefix="", nets=None):
+    """The kit devices under a subcircuit as {path: (nets, model, sizes, parent)}, nets named from the top.
+
+    Capacitors written as C lines are estimated wire loads and are left out."""
+    found = {}
+    for device, (pins, model, sizes) in cells[name].items():
+        if device[0].upper() == "C":
+            continue
+        mapped = [(nets or {}).get(pin, prefix + pin) for pin in pins]
+        if model in cells:
+            found |= flatten(cells, model, f"{prefix}{device}/", dict(zip(cells[model].ports, mapped)))
+        else:
+            found[prefix + device] = (mapped, model, sizes, name)
+    return found
+
+
 # devices
 
-def mos(canvas, x, kind, length, width, sd, gates, lvt=False):
+def mos(canvas, x, kind, length, width, sd, gates, lvt=False, body=None, below=()):
     """One diffusion strip of fingers, a tap column at each end. sd has one net more than gates.
 
-    Returns the strip's width and its pins (side, net, x, y): sources, drains and taps up, gate bars down."""
-    rail = {"n": "vss", "p": "vdd"}[kind]
+    length and width may be lists, one entry a finger. None in sd leaves that diffusion uncontacted (a series
+    stack), None in gates breaks the diffusion for that finger's length. Returns the strip's width and its pins
+    (side, net, x, y): sources, drains and taps up, gate bars down, and the sources, drains and taps of nets in
+    below down as well, past the gate bars."""
+    rail = body or {"n": "vss", "p": "vdd"}[kind]
     implant, tap_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
+    lengths = length if isinstance(length, list) else [length] * len(gates)
+    widths = width if isinstance(width, list) else [width] * len(gates)
+    height = max(widths)
     pins = []
-    spacing = max(SD, 0.21 + max(0.0, 0.27 - length))
-    left = x + TAP + TAP_GAP
-    right = left + spacing + len(gates) * (length + spacing)
 
-    def contacts(center, net):
+    # columns and fingers from left to right
+    columns, fingers = [], []
+    place = x + TAP + TAP_GAP
+    for index, net in enumerate(sd):
+        near = [i for i in (index - 1, index) if 0 <= i < len(gates) and gates[i] is not None]
+        if net is None:
+            assert len(near) == 2, "an uncontacted diffusion lies between two fingers"
+        # where the width steps, the wider side keeps 0.27 of diffusion past its gate
+        if net is None or len({widths[i] for i in near}) > 1:
+            span = STACK_GAP
+        else:
+            span = max(SD, 0.21 + max(0.0, 0.27 - min(lengths[i] for i in near)))
+        columns.append((place, span))
+        place += span
+        if index < len(gates):
+            fingers.append(place)
+            place += lengths[index]
+    left, right = columns[0][0], place
+
+    def contacts(center, net, width):
         count = max(1, int((width - 0.12 - 0.17) / 0.36) + 1)
         first, last = width / 2 - (count - 1) * 0.18, width / 2 + (count - 1) * 0.18
         for row in range(count):
             canvas.square("licon", center, first + row * 0.36, 0.17)
             canvas.square("mcon", center, first + row * 0.36, 0.17)
         canvas.box("li", center - 0.085, first - 0.165, center + 0.085, last + 0.165)
-        end = max(width, last + 0.145)
-        canvas.box("met1", center - WIRE / 2, min(first - 0.145, 0), center + WIRE / 2, end)
-        pins.append(("up", net, center, end))
+        if net in below:
+            canvas.box("met1", center - WIRE / 2, bottom, center + WIRE / 2, last + 0.145)
+            pins.append(("down", net, center, bottom))
+            columns_below.append(center)
+        else:
+            end = max(height, last + 0.145)
+            canvas.box("met1", center - WIRE / 2, min(first - 0.145, 0), center + WIRE / 2, end)
+            pins.append(("up", net, center, end))
 
     # taps and implants; a long strip gets a tap bar under its gate bars too (latch-up spacing)
     low = -BAR_TOP - BAR - 0.77 if right - left > 20 else 0
+    bottom, columns_below = min(low, -BAR_TOP - BAR), []
     if low:
         canvas.box("tap", x, low, right + TAP_GAP + TAP, low + TAP)
         canvas.box(tap_implant, x - STRIP_GAP / 2, low - 0.125, right + TAP_GAP + TAP + STRIP_GAP / 2, low + TAP + 0.125)
@@ -128,42 +184,75 @@ def mos(canvas, x, kind, length, width, sd, gates, lvt=False):
             canvas.square("licon", x + TAP / 2 + n * 0.36, low + TAP / 2, 0.17)
         canvas.box("li", x + TAP / 2 - 0.085, low + TAP / 2 - 0.165, far + 0.085, low + TAP / 2 + 0.165)
     for edge in (x, right + TAP_GAP):
-        canvas.box("tap", edge, low, edge + TAP, width)
+        canvas.box("tap", edge, low, edge + TAP, height)
         if low:
-            canvas.box("li", edge + TAP / 2 - 0.085, low + TAP / 2, edge + TAP / 2 + 0.085, width / 2)
+            canvas.box("li", edge + TAP / 2 - 0.085, low + TAP / 2, edge + TAP / 2 + 0.085, height / 2)
         canvas.box(tap_implant, edge - (STRIP_GAP / 2 if edge == x else TAP_GAP / 2), -0.125,
-                   edge + TAP + (TAP_GAP / 2 if edge == x else STRIP_GAP / 2), width + 0.125)
-        contacts(edge + TAP / 2, rail)
-    canvas.box("diff", left, 0, right, width)
-    canvas.box(implant, left - TAP_GAP / 2, -0.125, right + TAP_GAP / 2, width + 0.125)
+                   edge + TAP + (TAP_GAP / 2 if edge == x else STRIP_GAP / 2), height + 0.125)
+        contacts(edge + TAP / 2, rail, height)
+    canvas.box(implant, left - TAP_GAP / 2, -0.125, right + TAP_GAP / 2, height + 0.125)
     if kind == "p":
-        canvas.box("nwell", x - ITEM_GAP / 2, min(low, 0) - 0.18, right + TAP_GAP + TAP + ITEM_GAP / 2, width + 0.18)
+        well = min(low, 0) - 0.18
+        canvas.box("nwell", x - ITEM_GAP / 2, well, right + TAP_GAP + TAP + ITEM_GAP / 2, max(height + 0.18, well + 0.84))
     if lvt:
-        canvas.box("lvtn", left - 0.18, -0.18, right + 0.18, width + 0.18)
+        canvas.box("lvtn", left - 0.18, -0.18, right + 0.18, height + 0.18)
+
+    # diffusion a finger at a time; at a step in width the wider side keeps 0.27 of overhang
+    bounds = [left]
+    for index in range(1, len(gates)):
+        place, span = columns[index]
+        if gates[index - 1] is None:
+            bounds.append(place)
+        elif gates[index] is None:
+            bounds.append(place + span)
+        elif widths[index - 1] > widths[index]:
+            bounds.append(place + 0.27)
+        elif widths[index - 1] < widths[index]:
+            bounds.append(place + span - 0.27)
+        else:
+            bounds.append(place + span / 2)
+    bounds.append(right)
+    for index, width in enumerate(widths):
+        if gates[index] is not None:
+            canvas.box("diff", bounds[index], 0, bounds[index + 1], width)
 
     # sources and drains
     for index, net in enumerate(sd):
-        contacts(left + spacing / 2 + index * (length + spacing), net)
+        if net is not None:
+            place, span = columns[index]
+            contacts(place + span / 2, net, min(widths[i] for i in (index - 1, index) if 0 <= i < len(gates) and gates[i] is not None))
 
-    # fingers, and one gate bar for each run of fingers on the same net
+    # fingers, and one gate bar for each run of fingers on the same net, contacted every GATE_PITCH
     start = 0
     for index, net in enumerate(gates):
-        x1 = left + spacing + index * (length + spacing)
-        canvas.box("poly", x1, -BAR_TOP, x1 + length, width + 0.13)
+        if net is None:
+            start = index + 1
+            continue
+        x1 = fingers[index]
+        canvas.box("poly", x1, -BAR_TOP, x1 + lengths[index], widths[index] + 0.13)
         if index + 1 < len(gates) and gates[index + 1] == net:
             continue
-        x0 = left + spacing + start * (length + spacing)
-        center, half = (x0 + x1 + length) / 2, max((x1 + length - x0) / 2, 0.135)
+        x0 = fingers[start]
+        center, half = (x0 + x1 + lengths[index]) / 2, max((x1 + lengths[index] - x0) / 2, 0.135)
         y = -BAR_TOP - BAR / 2
         canvas.box("poly", center - half, -BAR_TOP - BAR, center + half, -BAR_TOP)
         count = int((2 * half - 0.1 - 0.17) / 0.36) + 1
         for n in range(count):
             canvas.square("licon", center + (n - (count - 1) / 2) * 0.36, y, 0.17)
+        # li encloses the licons by 0.08 across the bar only, so that neighbouring bars' li keep 0.17 apart
         reach = (count - 1) * 0.18 + 0.085
-        canvas.box("li", center - reach - 0.08, y - 0.115, center + reach + 0.08, y + 0.115)
-        canvas.square("mcon", center, y, 0.17)
-        canvas.box("met1", center - WIRE / 2, y - 0.145, center + WIRE / 2, y + 0.145)
-        pins.append(("down", net, center, y - 0.145))
+        canvas.box("li", center - reach, y - 0.165, center + reach, y + 0.165)
+        taps = int((2 * half - 0.4) / GATE_PITCH) + 1
+        middles = [fingers[i] + lengths[i] / 2 for i in range(start, index + 1)]
+        for n in range(taps):
+            at = center + (n - (taps - 1) / 2) * GATE_PITCH
+            # clear of the columns that pass the bar, on a finger's middle if need be
+            if any(abs(at - column) < WIRE + 0.14 for column in columns_below):
+                at = min((middle for middle in middles if all(abs(middle - column) >= WIRE + 0.14 for column in columns_below)),
+                         key=lambda middle: abs(middle - at))
+            canvas.square("mcon", at, y, 0.17)
+            canvas.box("met1", at - WIRE / 2, y - 0.145, at + WIRE / 2, y + 0.145)
+            pins.append(("down", net, at, y - 0.145))
         start = index + 1
     # one nitride cut over every bar, so that neighbouring cuts never come closer than 0.27
     canvas.box("npc", left, -BAR_TOP - BAR / 2 - 0.185, right, -BAR_TOP - BAR / 2 + 0.185)
@@ -257,10 +346,16 @@ def clear_spot(middle, taken, start):
     raise ValueError("no room for a jumper")
 
 
-def assemble(layout, name, rows, ports):
+class Flipped(list):
+    """A row drawn upside down: sources and drains face the channel below, gate bars the one above."""
+
+
+def assemble(layout, name, rows, ports, straps=(), wells=(), near=()):
     """Stack rows of devices; the channel between two rows holds met2 tracks, and met1 spines on the left join them.
 
-    rows: lists of (function, arguments); each function draws at x and returns its width and pins."""
+    rows: lists of (function, arguments); each function draws at x and returns its width and pins. A net in
+    straps joins its channels with met3 straps over the rows instead of a spine. wells: (first, last) row
+    ranges that share one nwell. Nets in near take the tracks next to their rows."""
     drawn = []
     for items in rows:
         row = Canvas(layout, f"{name}_row{len(drawn)}")
@@ -269,80 +364,143 @@ def assemble(layout, name, rows, ports):
             width, more = function(row, x, *args)
             pins += more
             x += width + ITEM_GAP
-        drawn.append((row.cell, pins))
+        box = row.cell.dbbox()
+        if isinstance(items, Flipped):
+            pins = [({"up": "down", "down": "up"}[side], net, px, -py) for side, net, px, py in pins]
+            drawn.append((row.cell, pins, -box.top, -box.bottom, True))
+        else:
+            drawn.append((row.cell, pins, box.bottom, box.top, False))
 
-    # heights: the lower half of a channel serves the row below, the upper half the row above
-    offsets, tracks, y = [], [], 0.0
+    # each channel half: the pins of the row that faces it
+    halves = {}
     for index in range(len(drawn) + 1):
-        if index:
-            y = offsets[-1] + drawn[index - 1][0].dbbox().top + 0.6
         for half, source in (("up", index - 1), ("down", index)):
             if 0 <= source < len(drawn):
-                for net in sorted({net for side, net, _, _ in drawn[source][1] if side == half}):
-                    tracks.append((net, y, half, source, index))
-                    y += PITCH
-            y += 0.4
-        if index < len(drawn):
-            offsets.append(y + 0.4 - drawn[index][0].dbbox().bottom)
-
-    # a net in more than one channel gets a spine on the left
+                for side, net, px, py in drawn[source][1]:
+                    if side == half:
+                        halves.setdefault((index, half), {}).setdefault(net, []).append(px)
     channels = {}
-    for net, _, _, _, channel in tracks:
-        channels.setdefault(net, set()).add(channel)
-    spined = sorted(net for net in channels if len(channels[net]) > 1)
+    for (channel, _), nets in halves.items():
+        for net in nets:
+            channels.setdefault(net, set()).add(channel)
+    spined = sorted(net for net in channels if len(channels[net]) > 1 and net not in straps)
     spine_x = {net: 0.3 + i * PITCH for i, net in enumerate(spined)}
     start = 0.3 + len(spined) * PITCH + 1.0
 
+    # a net in both halves of one channel: a met1 jumper at the nearest x clear of every stub there
+    jumpers = {}
+    for channel in range(len(drawn) + 1):
+        lower, upper = halves.get((channel, "up"), {}), halves.get((channel, "down"), {})
+        taken = [x + start for nets in (lower, upper) for xs in nets.values() for x in xs]
+        for net in sorted(set(lower) & set(upper)):
+            xs = [x + start for x in lower[net] + upper[net]]
+            jumpers[channel, net] = clear_spot((min(xs) + max(xs)) / 2, taken, start)
+            taken.append(jumpers[channel, net])
+
+    # extents; a strapped net spans the same x in all its channels
+    extent = {}
+    for (channel, half), nets in halves.items():
+        for net, xs in nets.items():
+            xs = [x + start for x in xs] + ([spine_x[net]] if net in spine_x else [])
+            if (channel, net) in jumpers:
+                xs.append(jumpers[channel, net])
+            extent[channel, half, net] = [min(xs), max(xs)]
+    for net in straps:
+        keys = [key for key in extent if key[2] == net]
+        low, high = min(extent[key][0] for key in keys), max(extent[key][1] for key in keys)
+        for key in keys:
+            extent[key] = [low, high]
+
+    # tracks: nets whose extents keep apart share a level (left edge first)
+    level_of, offsets, y = {}, [], 0.0
+    for index in range(len(drawn) + 1):
+        if index:
+            y = offsets[-1] + drawn[index - 1][3] + 0.6
+        for half in ("up", "down"):
+            ends = []
+            here = sorted(halves.get((index, half), {}), key=lambda net: (net not in near, extent[index, half, net][0], net))
+            for net in here:
+                low, high = extent[index, half, net]
+                level = next((n for n, end in enumerate(ends) if low - end > 2 * STUB_END + 0.3), len(ends))
+                if level == len(ends):
+                    ends.append(high)
+                ends[level] = high
+                level_of[index, half, net] = level
+            # level 0 lies next to the row that the half serves
+            for net in here:
+                level = level_of[index, half, net]
+                level_of[index, half, net] = y + (level if half == "up" else len(ends) - 1 - level) * PITCH
+            y += len(ends) * PITCH + 0.4
+        if index < len(drawn):
+            offsets.append(y + 0.4 - drawn[index][2])
+
     top = Canvas(layout, name)
-    reach, stubs = {}, {}
-    for net, level, half, source, channel in tracks:
-        xs = []
+    for (channel, half, net), level in level_of.items():
+        source = channel - 1 if half == "up" else channel
         for side, pin_net, px, py in drawn[source][1]:
             if side == half and pin_net == net:
                 px, py = px + start, py + offsets[source]
-                xs.append(px)
                 top.box("met1", px - WIRE / 2, py, px + WIRE / 2, level + (STUB_END if half == "up" else -STUB_END))
                 top.square("via", px, level, 0.15)
         if net in spine_x:
-            xs.append(spine_x[net])
             top.square("via", spine_x[net], level, 0.15)
-        reach[net, level] = xs
-        stubs.setdefault(channel, []).extend(xs)
+        if (channel, net) in jumpers:
+            top.square("via", jumpers[channel, net], level, 0.15)
+        low, high = extent[channel, half, net]
+        top.box("met2", low - STUB_END, level - WIRE / 2, high + STUB_END, level + WIRE / 2)
+    for (channel, net), x in jumpers.items():
+        levels = [level_of[channel, half, net] for half in ("up", "down")]
+        top.box("met1", x - WIRE / 2, min(levels) - STUB_END, x + WIRE / 2, max(levels) + STUB_END)
 
-    # a net in both halves of one channel: a met1 jumper at the nearest x clear of every stub there
-    for channel in sorted(stubs):
-        here = [(net, level) for net, level, _, _, c in tracks if c == channel]
-        names = [net for net, _ in here]
-        for net in sorted({net for net in names if names.count(net) > 1}):
-            levels = [level for n, level in here if n == net]
-            pins = [x for level in levels for x in reach[net, level] if x >= start]
-            x = clear_spot((min(pins) + max(pins)) / 2, stubs[channel], start)
-            top.box("met1", x - WIRE / 2, min(levels) - STUB_END, x + WIRE / 2, max(levels) + STUB_END)
+    # straps: met3 over the rows, a via2 on every level of the net
+    for net in straps:
+        levels = sorted(level for (_, _, other), level in level_of.items() if other == net)
+        crossed = [cell for (cell, _, bottom, _, _), offset in zip(drawn, offsets) if levels[0] < bottom + offset < levels[-1]]
+        assert all(cell.bbox_per_layer(layout.layer(*LAYERS["met3"])).empty() for cell in crossed), f"{net}'s straps cross met3"
+        low, high = extent[next(key for key in extent if key[2] == net)]
+        count = max(1, int((high - low) / STRAP_PITCH) + 1)
+        for n in range(count):
+            x = low + 0.2 + (high - low - 0.4) * (n / (count - 1) if count > 1 else 0.5)
+            top.box("met3", x - 0.25, levels[0] - 0.25, x + 0.25, levels[-1] + 0.25)
             for level in levels:
-                top.square("via", x, level, 0.15)
-                reach[net, level].append(x)
-            stubs[channel].append(x)
+                top.square("via2", x, level, 0.2)
+                top.square("met2", x, level, 0.4)
 
     labelled = set(spine_x)
-    for (net, level), xs in reach.items():
-        top.box("met2", min(xs) - STUB_END, level - WIRE / 2, max(xs) + STUB_END, level + WIRE / 2)
+    for (channel, half, net), level in level_of.items():
         if net in ports and net not in labelled:
-            top.text("met2_label", net, min(xs), level)
+            top.text("met2_label", net, extent[channel, half, net][0], level)
             labelled.add(net)
     for net, x in spine_x.items():
-        levels = [level for track_net, level, *_ in tracks if track_net == net]
+        levels = [level for (_, _, other), level in level_of.items() if other == net]
         top.box("met1", x - WIRE / 2, min(levels) - STUB_END, x + WIRE / 2, max(levels) + STUB_END)
         if net in ports:
-            top.text("met1_label", net, x, (min(levels) + max(levels)) / 2)
+            top.text("met1_label", net, x, max(levels))
 
-    for (cell, _), offset in zip(drawn, offsets):
-        top.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(start, offset)))
+    for first, last in wells:
+        width = max(drawn[index][0].dbbox().right for index in range(first, last + 1))
+        top.box("nwell", start - ITEM_GAP / 2, offsets[first] + drawn[first][2] - 0.2, start + width,
+                offsets[last] + drawn[last][3] + 0.2)
+
+    for (cell, _, _, _, flipped), offset in zip(drawn, offsets):
+        trans = db.DTrans(db.DTrans.M0 if flipped else db.DTrans.R0, db.DVector(start, offset))
+        top.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
     top.cell.flatten(-1, True)
     return top.cell
 
 
 def space(canvas, x, width):
     return width, []
+
+
+def apart(items):
+    """Items with a gap between wells of different bodies (nwell spacing 1.27 um)."""
+    spaced = []
+    for item in items:
+        if spaced and item[1][6] != spaced[-1][1][6]:
+            spaced.append((space, (0.3,)))
+        spaced.append(item)
+    return spaced
 
 
 def strip(devices, kind, pattern, lvt=False):
@@ -442,7 +600,255 @@ def fshaper(layout, cells):
     return assemble(layout, "fshaper", rows, ["vdd", "vss", "ifast", "fsout", "vbl", "ib"])
 
 
-BLOCKS = {"comp": comp, "fshaper": fshaper}
+def finger_shape(device):
+    """(polarity, lvt, l, finger width, body) of a MOS, with the body None where it is the polarity's rail."""
+    (*_, body), model, size = device[:3]
+    kind = "p" if "pfet" in model else "n"
+    return kind, "lvt" in model, size["l"], size["w"] / size.get("nf", 1), None if body == {"p": "vdd", "n": "vss"}[kind] else body
+
+
+def trails(fingers):
+    """Fingers (net, gate, net) joined end to end into strips of shared diffusion, as (sd, gates) pairs.
+
+    A strip starts on a net with an odd count of fingers, or else on the busiest net, and prefers a next
+    finger that does not end it, then one on the same gate."""
+    unused, found = list(fingers), []
+    while unused:
+        degree = Counter(net for finger in unused for net in (finger[0], finger[2]))
+        odd = [net for net in degree if degree[net] % 2]
+        sd, gates = [max(odd or degree, key=lambda net: (degree[net], net))], []
+        while True:
+            here = sd[-1]
+            choices = [finger for finger in unused if here in (finger[0], finger[2])]
+            if not choices:
+                break
+
+            def rank(finger):
+                other = finger[2] if finger[0] == here else finger[0]
+                return degree[other] - 1 - (other == here) <= 0, bool(gates) and finger[1] != gates[-1]
+
+            finger = min(choices, key=rank)
+            unused.remove(finger)
+            other = finger[2] if finger[0] == here else finger[0]
+            for net in (here, other):
+                degree[net] -= 1
+            sd.append(other)
+            gates.append(finger[1])
+        found.append((sd, gates))
+    return found
+
+
+def strips(devices, names):
+    """mos() items for the named devices: one group for each finger shape, chained by trails()."""
+    groups = {}
+    for name in sorted(names):
+        (drain, gate, source, _), _, size = devices[name][:3]
+        for _ in range(round(size.get("nf", 1))):
+            groups.setdefault(finger_shape(devices[name]), []).append((drain, gate, source))
+    items = []
+    for (kind, lvt, length, width, body), fingers in groups.items():
+        for sd, gates in trails(fingers):
+            items.append((mos, (kind, length, width, sd, gates, lvt, body)))
+    return items
+
+
+def facing(items, nets):
+    """mos() items whose sources, drains and taps leave on the gate side, but for those on nets."""
+    turned = []
+    for function, (kind, length, width, sd, gates, lvt, *body) in items:
+        rail = (body and body[0]) or {"n": "vss", "p": "vdd"}[kind]
+        turned.append((function, (kind, length, width, sd, gates, lvt, body[0] if body else None, {*sd, rail} - set(nets) - {None})))
+    return turned
+
+
+def split(item):
+    """A long strip cut in two at the middle one of the columns on its first net."""
+    function, (kind, length, width, sd, gates, *more) = item
+    cuts = [index for index, net in enumerate(sd) if net == sd[0] and 0 < index < len(gates)]
+    if not cuts:
+        return [item]
+    cut = min(cuts, key=lambda index: abs(2 * index - len(gates)))
+    return [(function, (kind, length, width, sd[:cut + 1], gates[:cut], *more)),
+            (function, (kind, length, width, sd[cut:], gates[cut:], *more))]
+
+
+def centroid(counts, rows):
+    """Slots on a grid, each group point-symmetric about the centre as far as its count allows.
+
+    counts: {group: slots}. Groups of odd count go first: one takes the centre if there is one, the others share
+    the couples of slots nearest to it. The rest are handed out from the centre outwards, to the group with the
+    largest share still to place. Returns the grid's rows, None for a dummy slot."""
+    total = sum(counts.values())
+    for columns in range(-(-total // rows), -(-total // rows) + 3):
+        order = sorted(((r, c) for r in range(rows) for c in range(columns)),
+                       key=lambda s: ((2 * s[0] - rows + 1) ** 2 + (2 * s[1] - columns + 1) ** 2, s))
+        couples, seen = [], set()
+        for slot in order:
+            if slot not in seen:
+                mate = (rows - 1 - slot[0], columns - 1 - slot[1])
+                seen |= {slot, mate}
+                couples.append((slot, mate))
+        grid, left = [[None] * columns for _ in range(rows)], dict(counts)
+        odd = sorted((group for group in left if left[group] % 2), key=lambda group: (-left[group], str(group)))
+        for slot, mate in couples:
+            if odd:
+                pair = [odd.pop(0) for _ in range(1 if slot == mate else 2) if odd]
+            elif slot == mate:
+                pair = []
+            else:
+                even = [group for group in left if left[group] >= 2]
+                group = max(even, key=lambda group: (left[group] / counts[group], counts[group], str(group)), default=None)
+                pair = [group, group] if group else []
+            for (r, c), group in zip((slot, mate), pair):
+                grid[r][c] = group
+                left[group] -= 1
+        if not any(left.values()):
+            return grid
+    raise ValueError(f"no grid of {rows} rows holds {counts}")
+
+
+def slots(cells, key):
+    """Cells in slots of two from one group, as {group: [slot, ...]}; a group's odd cell has a slot and group of its own."""
+    groups, found = {}, {}
+    for cell in cells:
+        groups.setdefault(key(cell), []).append(cell)
+    for group, members in sorted(groups.items()):
+        if len(members) > 1:
+            found[group] = [members[n:n + 2] for n in range(0, len(members) - 1, 2)]
+        if len(members) % 2:
+            found[(*group, "lone")] = [members[-1:]]
+    return found
+
+
+def array(groups, rows):
+    """The slots of groups on a grid by centroid(), as rows of slots, None for a dummy."""
+    queues = {group: list(members) for group, members in groups.items()}
+    return [[queues[group].pop(0) if group else None for group in row]
+            for row in centroid({group: len(members) for group, members in groups.items()}, rows)]
+
+
+def mirror_row(slots, unit, dummy=False):
+    """A row of mirror units: the two of a slot share their drain, a lone one is followed by a cut, and the dummies
+    at both ends (or all of a dummy row) are off, every terminal on vdd."""
+    model, size = unit[1], unit[2]
+    sd, gates, lengths = ["vdd", "vdd"], ["vdd"], [size["l"]]
+    for slot in slots:
+        gate, drain = ("vdd", "vdd") if dummy or not slot else (slot[0][0][1], slot[0][0][0])
+        lone = slot and len(slot) == 1 and not dummy
+        sd += [drain, "vdd"]
+        gates += [gate, None if lone else gate]
+        lengths += [size["l"], BREAK if lone else size["l"]]
+    sd, gates, lengths = sd + ["vdd"], gates + ["vdd"], lengths + [size["l"]]
+    return mos, ("p", lengths, size["w"], sd, gates, "lvt" in model)
+
+
+def sink_row(slots):
+    """A row of sink cells as series stacks: the two of a slot share their output, a lone one is followed by a cut,
+    neighbours share vss, and there is a dummy at each end.
+
+    slots: lists of one or two cells, each cell (sink device, cascode device) as netlist entries, or None for two
+    dummies."""
+    sd, gates, lengths, widths = ["vss"], [], [], []
+    sink, cascode = next(slot[0] for slot in slots if slot)
+
+    def finger(gate, device, net, length=None):
+        gates.append(gate)
+        lengths.append(length or device[2]["l"])
+        widths.append(device[2]["w"])
+        sd.append(net)
+
+    finger("vss", sink, "vss")
+    for slot in slots:
+        if not slot:
+            finger("vss", sink, "vss")
+            finger("vss", sink, "vss")
+        elif len(slot) == 1:
+            finger(slot[0][0][0][1], sink, None)
+            finger(slot[0][1][0][1], cascode, slot[0][1][0][0])
+            finger(None, sink, "vss", BREAK)
+        else:
+            (sink_a, cascode_a), (sink_b, cascode_b) = slot
+            finger(sink_a[0][1], sink, None)
+            finger(cascode_a[0][1], cascode, cascode_a[0][0])
+            finger(cascode_b[0][1], cascode, None)
+            finger(sink_b[0][1], sink, "vss")
+    finger("vss", sink, "vss")
+    return mos, ("n", lengths, widths, sd, gates, False)
+
+
+def preamp(layout, cells):
+    devices = flatten(cells, "preamp")
+    transistors = {name for name, device in devices.items() if "fet" in device[1]}
+    parent = {name: devices[name][3] for name in devices}
+    instance = {name: name.rsplit("/", 1)[0] for name in devices}
+    unit = next(iter(cells["preamp_diode"].values()))
+    mirror = sorted(name for name in transistors if devices[name][1] == unit[1] and
+                    (devices[name][2]["w"], devices[name][2]["l"]) == (unit[2]["w"], unit[2]["l"]))
+    gate_line = Counter(devices[name][0][1] for name in mirror).most_common(1)[0][0]
+
+    # sink cells: the device on vss and its cascode above it
+    stacked = {name for name in transistors if parent[name] == "preamp_sink"}
+    cells_of = {}
+    for name in sorted(stacked):
+        cells_of.setdefault(instance[name], []).append(devices[name])
+    sinks = [tuple(sorted(pair, key=lambda device: device[0][2] != "vss")) for pair in cells_of.values()]
+    assert all(sink[0][0] == cascode[0][2] for sink, cascode in sinks)
+
+    # the rest by role; the fast outputs are the pin and what the fast cells' cascodes drive, other than a rail
+    rest = transistors - set(mirror) - stacked
+    outputs = {devices[name][0][0] for name in rest if parent[name] == "preamp_fast_cell"} - {"vdd", "vss"} | {"ifast"}
+    pins = {name for name in rest if {devices[name][0][0], devices[name][0][2]} & outputs}
+    dumps = {name for name in rest if parent[name] in ("preamp_fast_cell", "preamp_fast_casc")} - pins
+    slow = {name for name in rest if parent[name] in ("preamp_slow_cell", "preamp_slow_casc")}
+    bits = {name for name in rest if parent[name] == "preamp_bit"}
+    inputs = rest - pins - dumps - slow - bits
+    near_input = {name for name in inputs if gate_line in devices[name][0][::2]}
+
+    # mirror array: a pair of units shares its drain; the ring of dummies is off
+    grid = array(slots([devices[name] for name in mirror], lambda device: (device[0][1], device[0][0])), MIRROR_ROWS)
+    mirror_rows = ([[mirror_row(grid[0], unit, dummy=True)]] + [[mirror_row(row, unit)] for row in grid] +
+                   [[mirror_row(grid[-1], unit, dummy=True)]])
+
+    # sink arrays: the fast output's alone, so that no other net runs beside it; the rest around the references
+    groups = slots(sinks, lambda cell: (cell[1][0][0], cell[1][0][1]))
+    fast_sinks, other_sinks = (array({group: members for group, members in groups.items() if (group[0] in outputs) == side}, rows)
+                               for side, rows in ((True, 2), (False, 3)))
+
+    # slow cells: a branch's cascodes in wells on the branch node, with the switches of every four cells beside them
+    branch = {instance[name]: devices[name][0][2] for name in slow if parent[name] == "preamp_slow_cell" and "pfet" in devices[name][1]}
+    slow_items = []
+    for node in sorted(set(branch.values())):
+        members = sorted(cell for cell in branch if branch[cell] == node)
+        for group in (members[n:n + 4] for n in range(0, len(members), 4)):
+            names = {name for name in slow if instance[name] in group}
+            cascodes = {name for name in names if "pfet" in devices[name][1]}
+            slow_items += strips(devices, cascodes) + strips(devices, names - cascodes)
+    slow_items += strips(devices, {name for name in slow if instance[name] not in branch})
+    bit_items = [item for cell in sorted({instance[name] for name in bits})
+                 for item in strips(devices, {name for name in bits if instance[name] == cell})]
+
+    # input row: the common gate first, under the mirror; caps and resistors by kind
+    input_items = strips(devices, near_input) + strips(devices, inputs - near_input)
+    for name in sorted(set(devices) - transistors):
+        (first, second, *_), model, size = devices[name][:3]
+        if "mim" in model:
+            input_items.append((mim, (size["w"], first, second, "up", "up")))
+        else:
+            input_items.append((resistors, (size["w"], [(size["l"], first, second, "top")])))
+
+    # the fast output's devices face one channel from both sides: its pin cascodes, then its sinks
+    pin_items = [part for item in strips(devices, pins) for part in split(item)]
+    output_rows = [facing(pin_items[0::2] + [sink_row(fast_sinks[0])], outputs),
+                   Flipped(facing(pin_items[1::2] + [sink_row(fast_sinks[1])], outputs))]
+
+    rows = ([[sink_row(row)] for row in other_sinks] + [Flipped(apart(slow_items)), Flipped(bit_items), input_items] +
+            mirror_rows + [strips(devices, dumps)] + output_rows)
+    first = len(other_sinks) + 3
+    return assemble(layout, "preamp", rows, ["vdd", "vss", "in", "g0", "g1", "g2", "g3", "ifast", "islow", "ib"],
+                    straps=[gate_line], wells=[(first, first + len(mirror_rows) - 1)], near=[gate_line, *outputs])
+
+
+BLOCKS = {"comp": comp, "fshaper": fshaper, "preamp": preamp}
 
 
 def picture(layout, target):
