@@ -17,7 +17,7 @@ channel: decks
 
 # outside CI: each block's shortest bench and the chain at the crossing corners
 CROSSINGS := ss_cold_rclow,ss_hot_rclow,ff_hot_lowv,ff_hot_lowv_rclow,ff_cold_rchigh,tt_rchigh,tt_rclow
-crossings: decks
+crossings: decks layout
 	$(SIGNOFF) sim benches/crossings.toml startup stab_pre stab_fast stab_slow stab_buf \
 	  trigger fast_tp chain --corner $(CROSSINGS) -j 8 --out build/crossings
 

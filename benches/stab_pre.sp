@@ -4,7 +4,10 @@ preamp input regulation loop: loop gain by double injection at the common-gate g
 
 Vsup vsup 0 {vdd}
 Rsup vsup vdd 0.5
-Iib ib 0 10u
+
+* the chip's bias and the channel's own taps
+Xbias vdd 0 vn vbl_f vbl_s bias
+Xtaps vdd 0 vn ib ib_fs ib_cmp ib_ss ib_th taps
 
 * loop broken between the regulation amplifier and the common-gate gate
 XREG vdd 0 in reg_out ib preamp_reg
@@ -12,14 +15,10 @@ Vinj cg_gate reg_out dc 0 ac 1
 Iinj 0 reg_out dc 0 ac 0
 XCORE vdd 0 in g0 g1 g2 g3 ifast islow ib cg_gate preamp_core
 
-* PMT capacitance, then the shaper inputs as loads
+* PMT capacitance; the shapers as loads
 Cin in 0 {cin}
-Rfast ifast fast_return 6.25k
-Cfast ifast fast_return 0.8p
-Vfast fast_return 0 0.4
-Rslow islow slow_return 4k
-Cslow islow slow_return 20p
-Vslow slow_return 0 0.25
+Xfast vdd 0 ifast fsout vbl_f ib_fs fshaper
+Xslow vdd 0 islow ssout vbl_s ib_ss sshaper
 
 * gain pins through 1 kOhm
 Vg0 g0_drive 0 {vdd*(code%2)}

@@ -48,6 +48,8 @@ Xpulse_b in_b 0 qpe_b pmt_scaled q=160f t0={pulse_time}
 .param vth_offset=20.2m
 .csparam offset={vth_offset}
 .csparam supply={vdd}
+* KLU solves the two drawn cores faster
+.options klu
 .save v(xa.fsout) v(xb.fsout) v(trig_a) v(trig_b) v(vbl_f)
 .control
 set num_threads=1

@@ -1,26 +1,45 @@
 """The gain_ratio bench's sequence: the 16 gain codes in one transient.
 
 `python3 -m meas.gain_plan` writes benches/gain_ratio.sp. At each code the
-bench waits after the load, then sends 10 p.e. (read on the slow bank) and
-0.5 p.e. (read on the fast bank, which clips at 10 p.e.).
+bench waits after the load, then sends 1 p.e. (read on the slow bank), 0.5 p.e.
+(read on the fast bank, which clips at 10 p.e.) and 10 p.e. (slow bank again).
 """
 
 from pathlib import Path
+from typing import NamedTuple
 
 FIRST_LOAD = 0.5e-6
-STEP = 1.8e-6          # one code
+STEP = 2.2e-6          # one code
 WAIT = 1.0e-6          # load to the first charge
-SLOW_PE, FAST_PE = 10, 0.5
-FAST_DELAY = 0.4e-6    # after the slow charge
+SPACING = 0.4e-6       # between the charges of one code
 EDGE = 2e-9
+TICK = 1e-9            # time step bound about each charge
+TICKS = (-30e-9, 100e-9)
+
+# The largest charge goes last, so that its slow tail does not lie under a
+# smaller charge's pre-pulse window.
+SEQUENCE = (("slow", 1), ("fast", 0.5), ("slow", 10))
+
+
+class Charge(NamedTuple):
+    time: float
+    pe: float
+    bank: str
+    code: int
+
+
+def load_time(code):
+    """When the gain pins reach the code; code 0 is there from the start."""
+    return FIRST_LOAD + code * STEP if code else 0.0
 
 
 def charges():
-    """(time, p.e.) of every charge, in time order."""
+    """Every charge of the bench, in time order."""
     result = []
     for code in range(16):
         start = FIRST_LOAD + code * STEP
-        result += [(start + WAIT, SLOW_PE), (start + WAIT + FAST_DELAY, FAST_PE)]
+        for number, (bank, pe) in enumerate(SEQUENCE):
+            result.append(Charge(start + WAIT + number * SPACING, pe, bank, code))
     return result
 
 
@@ -63,13 +82,23 @@ def deck():
         lines.append(f"Vg{bit} g{bit}s 0 pulse(0 {{vdd}} {delay:.6g} {EDGE:g} {EDGE:g} {width:.6g} {period:.6g})")
         lines.append(f"Rg{bit} g{bit}s g{bit} 1k")
     lines += ["", "Xanode in 0 pmt_anode", "Vpmt in anode 0"]
-    for number, (time, pe) in enumerate(charges()):
-        lines.append(f"Xq{number} anode 0 pmt_pulse q={pe * 160e-15:.6g} t0={time:.6g}")
+    for number, charge in enumerate(charges()):
+        lines.append(f"Xq{number} anode 0 pmt_pulse q={charge.pe * 160e-15:.6g} t0={charge.time:.6g}")
+    lines += ["", "* breakpoints every TICK about each charge: the slow bank rings for tens of ns", "Vtick tick 0 pwl("]
+    points = []
+    for charge in charges():
+        start = charge.time + TICKS[0]
+        count = int(round((TICKS[1] - TICKS[0]) / TICK))
+        points += [f"{start + k * TICK:.6g} 0" for k in range(count + 1)]
+    for k in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[k:k + 8]))
+    lines += ["+ )", "Rtick tick 0 1k"]
     lines += [
         "",
         "* Gear integration: the trapezoidal rule rings in the ammeter currents",
-        "* into the shapers' capacitors, which spoils the charge integrals",
-        ".options method=gear",
+        "* into the shapers' capacitors, which spoils the charge integrals.",
+        "* KLU solves the drawn preamp's netlist in 60% of the time.",
+        ".options method=gear klu",
         ".save i(vpmt) i(vmf) i(vms) v(g0) v(g1) v(g2) v(g3)",
         ".control",
         "set num_threads=1",
