@@ -52,5 +52,37 @@ startup ratio                0.95       1.000 at every corner
 The chain's worst held value lies 1.97% of full scale from its line at
 ff_hot_lowv (limit 2%), 1.80% at ss_cold_rclow and 1.63% at ss_hot_rclow:
 the slow path compresses at 100 p.e. where the supply is 1.62 V (listed under
-slow_linearity in signoff/pending). The runs are to be repeated on the
-extracted core once it is drawn.
+slow_linearity in signoff/pending). 
+Drawn core
+----------
+
+The same command was run again once the core was drawn, with preamp, fshaper
+and comp extracted (capacitance only) and the other blocks on their
+schematics, after the bench changes of the second review (calibration at the
+working threshold, six charges a code, holds at the corner's slow peak):
+
+============================ ========== ==================================
+row                          limit      worst (corner)
+============================ ========== ==================================
+trigger fires, codes 0, 15   at least 1 1 at every corner
+trigger silent, codes 0, 15  0          0 at every corner
+fast peaking time            15 ns      14.52 ns (ff_hot_lowv)
+pm_preamp                    45 deg     62.6 deg (ff_cold_rchigh)
+pm_fast                      45 deg     72.1 deg (ss_cold_rclow)
+pm_slow                      45 deg     74.8 deg (ff_cold_rchigh)
+pm_buffer                    45 deg     64.1 deg (ss_hot_rclow)
+startup ratio                0.95       1.000 at every corner
+fast undershoot              10%        6.05% (ff_hot_lowv)
+held full scale over floor   50 mV      113.4 mV (tt_rclow)
+whole channel (chain errors) 0          3 (ff_hot_lowv)
+slow gain 100 over 10 p.e.   0.98       0.800 (ff_hot_lowv)
+recovery after 100 p.e.      1          0 at five corners
+fast amplitude ratio error   3%         18.1% (ff_hot_lowv)
+============================ ========== ==================================
+
+The chain's errors are held values off their line: 2.75% of full scale at
+ff_hot_lowv, 2.03% at ff_hot_lowv_rclow and 2.04% at ss_hot_rclow, from the
+slow path's compression at 100 p.e. where the supply is 1.62 V. These four
+rows failed at the crossings, so they are rows of signoff/crossings.toml,
+beside the three cases of the first run, and listed in signoff/pending with
+the same rows of the locked corners.

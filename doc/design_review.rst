@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any circuit existed, by reviewers who had no part
 in it and read only the specification and the plan. A second review of the plan
-added three cases (C1 to C3). The table keeps each failing case, its severity,
+added three cases (C1 to C3). The first circuit was then reviewed in the same
+way (D1 to D14), and the plan's changes after it were checked once more (E1 to
+E5); those two rounds are at the end. The table keeps each failing case, its severity,
 what was done, and the test or run that covers it now. "Not built yet" means the
 part is listed in signoff/pending.
 
@@ -132,3 +134,184 @@ part is listed in signoff/pending.
        is to shift g3 in first. chain is to load code 1 through chctl and
        check a gain of 1.125.
      - not built yet (chctl listed in pending).
+
+
+Second round: the first circuit
+-------------------------------
+
+The first circuit was reviewed by three reviewers with no part in it, one on
+ordinary operation, one on limits and mode changes, one on the benches'
+honesty. The plan was changed where it was at fault (a shared bias, a
+channel-to-channel threshold, the gain row at every corner), and that change
+was checked by one more reviewer (E1 to E5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 36 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - gain_ratio read the slow bank only at 10 p.e., where its cells run well
+       above their quiescent current; at small charge a cell has 5.3% current
+       sigma and the worst of 30 samples lands near 3.7%.
+     - high
+     - The gain bench reads the slow bank at 1 p.e. as well as at 10 p.e., and
+       the fast bank at 0.5 p.e. A second preamplifier (separate sink lines,
+       common-gate fast output, steered stand-ins) was built in scratch decks
+       and does not hold at tt yet, so the first circuit stays; the row is open
+       with its figures and attempts (doc/notes/preamp-gain-systematic.rst,
+       signoff/pending).
+     - gain_ratio (30 samples) and gain_ratio_corners; tests/test_gain.py.
+   * - D2
+     - Nominal code-15 error of -1.5% (slow) to -5.7% (fast, ss_cold): the
+       enabled branches' admittance against Y and X, with the islow sinks'
+       cascodes in triode at Y's 0.23 V rest. The slow gain falls 11% from 10
+       to 100 p.e. at ss_hot.
+     - high
+     - Causes isolated (shared sink lines coupling X and Y into each other's
+       bank, Y too low for a cascoded sink, cell drains switched onto Y); three
+       attempts each on the systematic error and on the compression are
+       recorded in doc/notes/preamp-gain-systematic.rst and preamp-slow-
+       compression.rst. C_Y went from 20.7 to 25.9 pF, so Y moves 20% less at
+       100 p.e. Still open: gain_ratio_corners and slow_gain_100_10 are in
+       signoff/pending with their figures.
+     - gain_ratio_corners; chain (gain_100_10 per code, project row
+       slow_gain_100_10 at 0.98).
+   * - D3
+     - thr_spread copied each sample's own vbl into vth, hiding about 0.12 p.e.
+       of spread.
+     - high
+     - One bias a chip (ip/bias.spice) and a channel's own taps
+       (ip/taps.spice); vth is referenced to the shared vbl_f. thr_spread runs
+       two channels on one bias under one threshold, searched in the same
+       transients, and prints thr_pe (channel a's whole threshold) with
+       thr_diff_pe beside it.
+     - thr_spread (30 samples, drawn core extracted).
+   * - D4
+     - An estimate of the layout's capacitance takes fast_tp to 14.95 ns at
+       ss_hot and 15.24 ns at ff_hot_lowv.
+     - high
+     - The core is drawn (layout/core.py) and fast_tp runs on its extraction:
+       14.76 ns at ss_hot (fshaper_tp and gate_line_pole are the blocks' own
+       rows). The 13.5 ns schematic target was not reached with the first
+       preamplifier; the second one gave 11.9 ns at ss_hot in scratch decks.
+     - fast_tp on the extracted core at every locked corner, and at the
+       crossings (signoff/crossings.toml).
+   * - D5
+     - After 100 p.e. fsout stays 36 to 50 mV high 200 ns later and 0.33 p.e.
+       is lost.
+     - medium
+     - A replica-biased clamp on X brings the offset to 15 to 17 mV; 0.33 p.e.
+       at code 0 still falls 3 to 5 mV short. Three clamp attempts are recorded
+       (doc/notes/fshaper-overload-recovery.rst); the row is open.
+     - chain (recovered), project row fast_recovery.
+   * - D6
+     - The ifast pin grows with the code, so the fast amplitude ratio at code
+       15 is 2.29 to 2.46 instead of 2.875.
+     - medium
+     - A project row holds the ratio within 3%. The second preamplifier's
+       common-gate output gives a 0.043 pF pin at every code, but it is not in
+       the circuit yet; the row is open (doc/notes/preamp-fast-output.rst).
+     - fast_tp (amp_ratio_err_pct), project row fast_amplitude_ratio.
+   * - D7
+     - A single-bit code load fires the trigger.
+     - high
+     - Not fixed in the circuit. The chain counts triggers during a load
+       (load_triggers, printed); chctl's blanking is not built yet.
+     - chain (load_triggers, printed); listed in signoff/pending.
+   * - D8
+     - A reversed register or port list passes every bench that uses only codes
+       0 and 15.
+     - medium
+     - g0 g1 g2 g3 in every port list. chctl and the chain's load of code 1
+       through it are not built yet.
+     - not built yet (logic, in signoff/pending).
+   * - D9
+     - No bench powers up the whole channel; at ss_cold trig was stuck high for
+       7.6 us.
+     - medium
+     - Not built yet.
+     - powerup, listed in signoff/pending.
+   * - D10
+     - fast_tp returned a window's edge as its peak, so the twice-
+       differentiated shape passed.
+     - high
+     - An extremum on a window's edge is an error; a project row bounds the
+       undershoot at 10%; the R1 shape is a test case that reads 29% and fails.
+     - fast_tp (project row fast_undershoot); tests/test_meas.py.
+   * - D11
+     - A_1pe was a raw-sample minimum and differed by 3% between benches.
+     - low
+     - Every peak is read by one parabola routine (meas.signal.extremum), and
+       the calibration by meas.calibration, with the comparator at its working
+       threshold (doc/notes/bench-calibration.rst).
+     - tests/test_meas.py; trigger, fast_tp, chain and fast_noise agree on
+       A_1pe.
+   * - D12
+     - Crossing cases that failed once were not kept as rows.
+     - medium
+     - signoff/crossings.toml, a project configuration at the seven crossing
+       corners with the rows that failed there (startup, pm_buffer,
+       fast_peaking), run by CI.
+     - signoff run signoff/crossings.toml; make crossings (doc/crossings.rst).
+   * - D13
+     - The slow peak moves from 120 to 207 ns against a hold at 160 ns, and 100
+       p.e. at code 15 falls under the buffer's floor at ff_cold.
+     - medium
+     - The chain finds the slow peak at each corner and places its holds there.
+       C_Y 25.9 pF keeps the held full scale 74 mV over the floor at ff_cold
+       (doc/notes/sshaper-window-floor.rst).
+     - chain (project row slow_floor_margin, 50 mV).
+   * - D14
+     - The chain's code 0 had four charges, the deck-against-plan test could
+       not fail, and the stability benches used ideal bias currents and RC
+       loads.
+     - medium
+     - Six charges at both codes and a line per code; the tests compare the
+       committed decks with their plans before anything regenerates them; the
+       stability benches take the real bias and taps and their real next stage
+       (stab_slow keeps a 0.5 pF stand-in for the preamp pin, doc/notes/bench-
+       stability-loads.rst).
+     - chain; tests/test_chain.py, tests/test_gain.py; stab_pre, stab_fast,
+       stab_slow, stab_buf; tests/test_loop.py and tests/test_ngspice.py (known
+       answers of the phase-margin reading and the threshold search).
+   * - E1
+     - With one fixed threshold the shared vbl_f's sigma moves every channel
+       together, and printing only the pair's difference would hide it.
+     - high
+     - vth is referenced to vbl_f; thr_pe is channel a's whole threshold and
+       the difference is printed beside it.
+     - thr_spread.
+   * - E2
+     - The changed benches were not costed.
+     - high
+     - Each addition was timed on its first run: the two-channel thr_spread
+       takes 77 s a sample and the gain bench about 4.4 min a corner on the
+       drawn preamp (with KLU); the chain 60 to 70 s a corner. The README keeps
+       the CI run's wall time.
+     - README (CI wall time).
+   * - E3
+     - islow cannot be held by the slow OTA during a 3 ns pulse.
+     - high
+     - Y stays a passive node with C_Y as its reservoir; the fixes are at Y's
+       rest level and impedance and at the slow cascode line (D2).
+     - gain_ratio_corners; chain (gain_100_10).
+   * - E4
+     - Six held values with 5% compression sit within 1.1% FS of their line,
+       and the model is compared at 10 p.e. only.
+     - medium
+     - The chain prints the 100/10 p.e. slow gain at each code, held at 0.98 by
+       a project row; a test shows that a 10% droop fails it while the line
+       alone passes 5%. The model's second charge is not built yet.
+     - chain, tests/test_chain.py; model listed in signoff/pending.
+   * - E5
+     - The shared bias was benched with one channel's load, and a 100 p.e. hit
+       kicks vbl_f.
+     - medium
+     - Not built yet: the 32-channel load on the bias benches and the crosstalk
+       bench.
+     - listed in signoff/pending (powerup, crosstalk, bias_32_channels).
