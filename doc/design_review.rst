@@ -207,7 +207,9 @@ was checked by one more reviewer (E1 to E5).
      - medium
      - A replica-biased clamp on X brings the offset to 15 to 17 mV; 0.33 p.e.
        at code 0 still falls 3 to 5 mV short. Three clamp attempts are recorded
-       (doc/notes/fshaper-overload-recovery.rst); the row is open.
+       (doc/notes/fshaper-overload-recovery.rst). A baseline restorer run in
+       scratch decks recovers at all four corners but is not drawn yet
+       (doc/notes/fshaper-baseline-restorer.rst); the row is open.
      - chain (recovered), project row fast_recovery.
    * - D6
      - The ifast pin grows with the code, so the fast amplitude ratio at code
