@@ -13,7 +13,7 @@ channel: decks
 	$(SIGNOFF) sim signoff/channel.toml chain --corner tt
 	SIGNOFF_DIR=$(CHAIN_RUN) SIGNOFF_VDD=1.8 $(PYTHON) -m meas.chain
 	$(PYTHON) -m meas.plot $(CHAIN_RUN)/chain.dat doc/channel_tt.png \
-	  "chain bench, tt (1.8 V, 27 C), schematic netlists"
+	  "chain bench, tt (1.8 V, 27 C), drawn core extracted"
 
 # outside CI: each block's shortest bench and the chain at the crossing corners
 CROSSINGS := ss_cold_rclow,ss_hot_rclow,ff_hot_lowv,ff_hot_lowv_rclow,ff_cold_rchigh,tt_rchigh,tt_rclow

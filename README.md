@@ -12,66 +12,97 @@ branches of 1, 1/2, 1/4 and 1/8 switched by four gain pins, for gains of 1 to
 2.875 in steps of 1/8.
 
 ```
-          bias: constant-gm reference with start-up; 10 uA to each block, vbl_f, vbl_s
+  bias (one a chip): constant-gm core, start-up, vbl_f, vbl_s --- vn, vbl_f, vbl_s ---> other channels
             |
- PMT anode  v        ifast  +----------------------+ fsout  +------+
- 3 ns FWHM  +--------+----->| fshaper: X node, C_c |------->| comp |--> trig
- || 5 pF -->| preamp |      | + R_in, CR-RC 5 ns   |  vth ->|      |
-    in      | reg.CG |      +----------------------+        +------+
- g0..g3 --->| mirror | islow +---------------------+ ssout +----------------+
-            | banks  |------>| sshaper: Y node,    |------>| th: TG, 2 pF,  |--> qout
-            +--------+       | MFB, CR-RC2, 160 ns |       | unity buffer   |   (5 pF)
-                             +---------------------+       +----------------+
-                                                                  ^ hold
+ roc_channel|  taps: the channel's own 10 uA sinks from vn, one a block
+            v
+ PMT anode  +--------+ ifast +-----------------------+ fsout +------+
+ 3 ns FWHM  |        |------>| fshaper: X (clamped), |------>| comp |--> trig
+ || 5 pF -->| preamp |       | C_c + R_in, CR-RC     | vth ->|      |   (vth referred to vbl_f)
+    in      | reg.CG |       +-----------------------+       +------+
+ g0..g3 --->| mirror | islow +-----------------------+ ssout +----------------+
+            | banks  |------>| sshaper: Y, MFB,      |------>| th: TG, 2 pF,  |--> qout
+            +--------+       | CR-RC2, peak ~170 ns  |       | unity buffer   |   (5 pF)
+                             +-----------------------+       +----------------+
+                                                                    ^ hold
 ```
 
-Every block is a hand-written SPICE subcircuit of kit devices in `ip/`, with
-junction areas and estimated wire loads; `ip/roc_channel.spice` joins them.
+The bias is one a chip and is shared by every channel; each channel draws its
+block currents through its own taps, so its bias mismatch is its own. The
+threshold vth is given relative to vbl_f, as the chip's one threshold DAC
+takes vbl_f as its reference. Every block is a hand-written SPICE subcircuit
+of kit devices in `ip/`. The preamplifier, fast shaper and comparator form the
+drawn core (`layout/core.py`, klayout.db), and the benches simulate their
+extracted netlists (capacitance only); the bias, taps, slow shaper and
+track-and-hold are simulated from their schematics with estimated wire loads.
+
+![drawn core](doc/core.png)
+
+The picture is made by `make layout` (layout/core.py) from the drawn cells:
+preamp (220 x 267 um, common-centroid mirror array with a dummy ring and a
+strapped gate line), fshaper and comp.
 
 ## Results
 
-Figures on the schematic netlists from the last CI run on a clean clone
-(`make check`, which runs `signoff run signoff/channel.toml`): the typical
-corner (tt, 1.8 V, 27 C) and the worst of the four locked corners (tt;
-ss_cold: ss, 1.62 V, -20 C, high passives; ss_hot: ss, 1.62 V, 85 C, high
-passives; ff_cold: ff, 1.98 V, -20 C, low passives). Each figure comes from
-the bench named; `signoff sim signoff/channel.toml BENCH --corner tt` repeats
-one. Whatever is unmet is listed, with its figure, in `signoff/pending`.
+Figures from the last CI run of `make check` on a clean clone, at the typical
+corner (tt, 1.8 V, 27 C) and the worst of the four locked corners (ss_cold:
+ss, 1.62 V, -20 C, high passives; ss_hot: ss, 1.62 V, 85 C, high passives;
+ff_cold: ff, 1.98 V, -20 C, low passives). "Extracted" means that the drawn
+core (preamp, fshaper, comp) ran from its extraction, with the other blocks on
+their schematics. Each figure comes from the bench named;
+`signoff sim signoff/channel.toml BENCH --corner tt` repeats one. Everything
+unmet is listed, with its figure and its attempts, in `signoff/pending`.
 
-| row | figure | limit | tt | worst of four corners | bench |
+| row | limit | tt | worst of four corners | netlists | bench |
 |---|---|---|---|---|---|
-| trigger on 53 fC, codes 0 and 15 | trigger.fires_lo, fires_hi | at least 1 | 1, 1 | 1, 1 at every corner | trigger |
-| silent for 1 us, codes 0 and 15 | trigger.false_lo, false_hi | 0 | 0, 0 | 0, 0 at every corner | trigger |
-| fast peaking time, 1 p.e. | fast_tp.tp_ns | 15 ns extracted (stretch 10) | 11.2 ns | 13.8 ns (ss_hot) | fast_tp |
-| gain-code ratio error, every sample | gain_ratio.err_pct | 3% | 0.87 to 3.07% over 30 samples, one over (pending) | tt only | gain_ratio |
-| threshold spread, untrimmed | thr_spread.thr_pe, sigma | 0.025 p.e. extracted | sigma 0.0175 p.e. over 30 samples | tt only | thr_spread |
-| fast noise at code 15 | fast_noise.noise_pe | 0.02 p.e. | 0.0130 p.e. | 0.0143 p.e. (ss_hot) | fast_noise |
-| slow linearity, 1 to 100 p.e. | model.lin_pct_fs | 2% FS (model) | model not built (pending) | | model |
-| model against transistors | model.peak10_err_pct | 3% | model not built (pending) | | model |
-| idle power, codes 0 and 15 | power.p_mw | 2 mW | 1.32 mW | tt only | power |
-| whole channel, tt | chain.errors | 0 | 0 | tt only | chain |
-| whole channel, every corner | chain.errors | 0 | 0 | 0 at every corner | chain |
-| preamp regulation loop | stab_pre.pm_deg | 45 deg | 81.4 deg | 69.4 deg (ss_cold) | stab_pre |
-| fast OTA loop | stab_fast.pm_deg | 45 deg | 67.8 deg | 63.7 deg (ff_cold) | stab_fast |
-| slow OTA loop | stab_slow.pm_deg | 45 deg | 76.7 deg | 73.7 deg (ff_cold) | stab_slow |
-| track-and-hold buffer | stab_buf.pm_deg | 45 deg | 69.5 deg | 64.5 deg (ff_cold) | stab_buf |
-| bias start-up | startup.i_ratio | 0.95 | 1.000 | 1.000 at every corner | startup |
-| chctl logic, reset, flow | logic.*, flow.* | 0 failures, slack 0 | not built (pending) | | logic, flow |
+| trigger on 53 fC, codes 0 and 15 | at least 1 | 1, 1 | 1, 1 at every corner | extracted core | trigger |
+| silent for 1 us, codes 0 and 15 | 0 | 0, 0 | 0, 0 at every corner | extracted core | trigger |
+| fast peaking time, 1 p.e. | 15 ns (stretch 10) | 11.95 ns | 14.76 ns (ss_hot) | extracted core | fast_tp |
+| gain-code ratio error, 30 mismatch samples | 3% | 1.42 to 4.27%, 12 samples over (pending) | tt only | extracted core | gain_ratio |
+| gain-code ratio error, no mismatch | 3% | 2.01% | 5.40% (ss_cold, pending) | extracted core | gain_ratio |
+| threshold spread, channel a, sigma of 30 | 0.025 p.e. | 0.0213 p.e. | tt only | extracted core | thr_spread |
+| fast noise at code 15 | 0.02 p.e. | 0.0139 p.e. | 0.0154 p.e. (ss_hot) | extracted core | fast_noise |
+| slow linearity, 1 to 100 p.e. | 2% FS (model) | model not built (pending) | | | model |
+| model against transistors | 3% | model not built (pending) | | | model |
+| idle power, codes 0 and 15 | 2 mW | 1.33 mW | tt only | extracted core | power |
+| whole channel, tt | 0 errors | 0 | tt only | extracted core | chain |
+| whole channel, every corner | 0 errors | 0 | 4 (ss_hot), 3 (ss_cold), pending | extracted core | chain |
+| preamp regulation loop | 45 deg | 70.8 deg | 63.1 deg (ff_cold) | schematic | stab_pre |
+| fast OTA loop | 45 deg | 75.6 deg | 72.4 deg (ff_cold) | schematic | stab_fast |
+| slow OTA loop | 45 deg | 76.1 deg | 71.4 deg (ff_cold) | schematic | stab_slow |
+| track-and-hold buffer | 45 deg | 69.8 deg | 65.6 deg (ff_cold) | schematic | stab_buf |
+| bias start-up | 0.95 | 1.000 | 1.000 at every corner | schematic | startup |
+| chctl logic, reset, flow | 0 failures, slack 0 | not built (pending) | | | logic, flow |
 
-Other figures of the same runs: A_1pe = 141 mV at code 0 and 346 mV at code 15
-at tt (fast_tp), undershoot 7.8% of the peak at tt and 8.1% at ff_cold
-(fast_tp); the chain's held values lie within 0.33% of full scale of their
-line at tt, and within 1.52%, 1.996% and 0.25% at ss_cold, ss_hot and ff_cold
-(chain, worst_line_pct_fs; the chain counts more than 2% as an error), with a
-code-15 to code-0 gain of 2.83 at tt. Slow full scale is 0.56 V for 100 p.e.
-at code 15 at tt (chain). The fast peaking time and the threshold spread are
-rows on the extracted core; the core is not drawn yet, so their figures here
-are on the schematic. The same benches at seven crossing corners, outside CI,
-are in doc/crossings.rst (`make crossings`).
+Project rows beside the specification's (signoff/channel.toml):
+
+| row | limit | tt | worst of four corners | bench |
+|---|---|---|---|---|
+| fast undershoot after 1 p.e. | 10% | 5.40% | 5.40% (tt) | fast_tp |
+| fast amplitude ratio, code 15 over 0, off 2.875 | 3% | 9.36% | 13.1% (ss_cold, pending) | fast_tp |
+| slow gain, 100 over 10 p.e. | at least 0.98 | 0.959 | 0.844 (ss_hot, pending) | chain |
+| 0.33 p.e. fires 200 ns after 100 p.e. | 1 | 0 (pending) | 0 | chain |
+| held full scale over the hold buffer's floor | 50 mV | 161.5 mV | 80.3 mV (ff_cold) | chain |
+
+The drawn blocks have their own configurations, each with DRC (KLayout and
+Magic), LVS and one row on the block alone, run on the extraction:
+signoff/preamp.toml (gate_line_pole, at least 70 MHz), signoff/fshaper.toml
+(fshaper_tp, the shaper alone, at most 10 ns) and signoff/comp.toml
+(comp_delay, at most 10 ns at 10 mV overdrive). signoff/crossings.toml keeps
+the cases that failed at the crossing corners (doc/crossings.rst). Two faults
+are planted: F1 (tests/faults/f1_fast_feedback_cap.patch, caught by pm_fast)
+and F3 (tests/faults/f3_mirror_unit_width.patch, caught by LVS).
+
+Other figures of the same run: A_1pe = 115.8 mV at code 0 and 301.8 mV at
+code 15 at tt (fast_tp, extracted core); the channel-to-channel part of the
+threshold, (thr_a - thr_b)/sqrt(2), has a sigma of 0.020 p.e. over the same
+30 samples (thr_spread, thr_diff_pe); the chain counts 2 triggers during a
+code load at every corner (load_triggers, printed only, pending).
 
 ![whole channel at tt](doc/channel_tt.png)
 
-The plot is made by `make` from the chain bench at tt (schematic netlists).
+The plot is made by meas/plot.py (`make` runs it after the chain bench) from
+the chain bench at tt of the CI run above, with the drawn core extracted.
 
 ## Use
 
@@ -92,9 +123,10 @@ listed in `signoff/pending`.
 
 | folder | contents |
 |---|---|
-| ip/ | one block a file: bias, preamp, fshaper, comp, sshaper, th, and roc_channel |
+| ip/ | one block a file: bias (one a chip), taps, preamp, fshaper, comp, sshaper, th, and roc_channel |
+| layout/ | core.py, the klayout.db script that draws preamp, fshaper and comp into build/gds |
 | benches/ | ngspice decks, one a bench, and crossings.toml, the crossing corners; chain.sp and gain_ratio.sp are generated by meas/chain_plan.py and meas/gain_plan.py |
 | meas/ | measurements on the benches' waveforms (Python, numpy), run by the sign-off command after a deck |
-| tests/ | pytest tests of the measurements; tests/cases/ holds the inputs they use |
-| signoff/ | channel.toml, the locked limits channel.limits.toml, and pending |
+| tests/ | pytest tests of the measurements and of the decks' control code; tests/cases/ holds the inputs they use, tests/faults/ the planted faults |
+| signoff/ | channel.toml with the locked limits channel.limits.toml; crossings.toml; preamp.toml, fshaper.toml and comp.toml for the drawn blocks; pending |
 | doc/ | design_review.rst, crossings.rst (the crossing runs), and notes/ with one note for each design failure met |
