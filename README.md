@@ -87,7 +87,7 @@ Project rows beside the specification's (signoff/channel.toml):
 The drawn blocks have their own configurations, each with DRC (KLayout and
 Magic), LVS and one row on the block alone, run on the extraction:
 signoff/preamp.toml (gate_line_pole, at least 70 MHz), signoff/fshaper.toml
-(fshaper_tp, the shaper alone, at most 10 ns) and signoff/comp.toml
+(fshaper_peaking, the shaper alone on a 1 p.e. current, at most 10 ns) and signoff/comp.toml
 (comp_delay, at most 10 ns at 10 mV overdrive). signoff/crossings.toml keeps
 the cases that failed at the crossing corners (doc/crossings.rst). Two faults
 are planted: F1 (tests/faults/f1_fast_feedback_cap.patch, caught by pm_fast)
@@ -112,7 +112,10 @@ the chain bench at tt of the CI run above, with the drawn core extracted.
 
 `make check` is the test command; `.ci/run` installs what it needs (Python
 packages numpy, scipy, matplotlib and pytest) and calls it. The last CI run on
-a clean clone (the run whose figures are above) took 865 s.
+a clean clone (the run whose figures are above) took 1855 s on 8 cores, just
+over the 30 minutes aimed at: the channel's rows took 1716 s, most of it the
+gain bench on the extracted preamp (about 4.4 min a run, 30 mismatch samples
+and four corners) and the two-channel thr_spread (about 77 s a sample).
 
 The project needs the sign-off command `signoff` on the PATH, with ngspice and
 the SKY130 kit under PDK_ROOT. Its last line is the verdict: only
