@@ -6,8 +6,9 @@
 * at ss_cold. The cells then carry 2.5 uA in moderate inversion, gm/I = 14 /V,
 * and a 9.4/0.75 um cell (7.0 um2) has 5.3 % current and 4.2 % gm sigma. Over
 * 10 mismatch samples the code-15 ratio sigma is 0.96 % for ifast and 0.58 %
-* for islow. The 105 cells on the gate line make 2.4 pF against 1.15 mS: pole
-* 78 MHz (69 MHz at ss_hot), 1 p.e. delay 3.0 ns. The preamp draws 327 uA
+* for islow. The 105 cells on the gate line make 2.4 pF against 1.15 mS. On the
+* drawn block the gate-line pole is 82.0 MHz at tt and 72.8 MHz at ss_hot
+* (preamp_pole bench, extracted), 1 p.e. delay about 3 ns. The preamp draws 327 uA
 * (0.59 mW) at every code. By area scaling, cells of L = 0.85 um would lower
 * the sigma by 12 % and the pole by 20 %.
 
