@@ -101,7 +101,7 @@ Xcdec vclamp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 Xcc ifast m sky130_fd_pr__cap_mim_m3_1 w={fs_cc_w} l={fs_cc_w}
 Xrin m inm vss sky130_fd_pr__res_high_po w={fs_r_w} l={fs_rin_l}
 * R_f 36.9k, C_f 0.077 pF: tau2 2.8 ns, the OTA adds the rest; 138 mV a p.e.
-* at code 0. At 0.126 pF (4.6 ns) the peaking time was 15.3 ns at ss_hot.
+* at code 0 on the schematic, 116 mV with the core drawn (fast_tp, tt). At 0.126 pF (4.6 ns) the peaking time was 15.3 ns at ss_hot.
 * two units in series, so that both ends leave the resistor array on the
 * side of the OTA; the second head adds about 0.4k
 Xrf1 inm rf vss sky130_fd_pr__res_high_po w={fs_r_w} l={fs_rf_l/2}

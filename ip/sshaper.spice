@@ -8,9 +8,10 @@
 .param ss_r2_l = 41.08
 .param ss_r3_l = 83.34
 * C_Y 25.9 pF: 11.5 pC moves Y by 0.45 V, and 100 p.e. at code 15 keeps
-* 74 mV over the hold buffer's 0.25 V floor at ff_cold (20.7 pF left -5 mV)
+* 80 mV over the hold buffer's 0.25 V floor at ff_cold (chain; 20.7 pF left -5 mV)
 .param ss_cy_w = 113.7
-* C1 5.19 pF, C2 1.30 pF: triple pole at 71 ns, which with the OTA's lag peaks at 160 ns
+* C1 5.19 pF, C2 1.30 pF: triple pole at 71 ns, which with the OTA's lag and
+* C_Y peaks at 171 ns at tt (128 ns ff_cold, 220 ns ss_hot); the chain's hold follows it
 .param ss_c1_w = 50.78
 .param ss_c2_w = 25.32
 * reference filter 20k, 2 pF
