@@ -13,7 +13,10 @@ STEP = 2.2e-6          # one code
 WAIT = 1.0e-6          # load to the first charge
 SPACING = 0.4e-6       # between the charges of one code
 EDGE = 2e-9
-TICK = 1e-9            # time step bound about each charge
+# Breakpoints about each charge. Ticks of 5 ns read every code within 0.03% of
+# ticks of 1 ns (tt and ss_cold, drawn preamp) in a third of the CPU time:
+# ngspice cuts its step to a fraction of the interval after every breakpoint.
+TICK = 5e-9
 TICKS = (-30e-9, 100e-9)
 
 # The largest charge goes last, so that its slow tail does not lie under a
