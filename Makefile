@@ -5,11 +5,11 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHAIN_RUN := build/signoff/channel.sim.chain/spec/chain/tt
 
-.PHONY: all channel decks test check crossings layout
+.PHONY: all channel decks test check crossings layout model netlist
 all: channel
 
 # whole channel at tt: trigger times, held values and a plot
-channel: decks
+channel: decks netlist
 	$(SIGNOFF) sim signoff/channel.toml chain --corner tt
 	SIGNOFF_DIR=$(CHAIN_RUN) SIGNOFF_VDD=1.8 $(PYTHON) -m meas.chain
 	$(PYTHON) -m meas.plot $(CHAIN_RUN)/chain.dat doc/channel_tt.png \
@@ -17,7 +17,7 @@ channel: decks
 
 # outside CI: each block's shortest bench and the chain at the crossing corners
 CROSSINGS := ss_cold_rclow,ss_hot_rclow,ff_hot_lowv,ff_hot_lowv_rclow,ff_cold_rchigh,tt_rchigh,tt_rclow
-crossings: decks layout
+crossings: decks layout netlist
 	$(SIGNOFF) sim benches/crossings.toml startup stab_pre stab_fast stab_slow stab_buf \
 	  trigger fast_tp chain --corner $(CROSSINGS) -j 8 --out build/crossings
 
@@ -32,7 +32,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the decks are committed: tests compare them with their plans before anything regenerates them
-check: test layout
+check: test layout model netlist
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 	@echo "== signoff/pending =="
 	@cat signoff/pending
@@ -41,3 +41,15 @@ check: test layout
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout:
 	$(LAYOUT_PYTHON) layout/core.py build/gds doc/core.png
+
+# Verilog-A model, compiled for ngspice's OSDI
+OPENVAF ?= openvaf
+model: build/model/roc_channel.osdi
+build/model/roc_channel.osdi: model/roc_channel.va
+	mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
+
+# chctl's gate netlist, the kit's cells at transistor level, for the chain
+netlist: build/chctl/chctl.spice
+build/chctl/chctl.spice: rtl/chctl.sv rtl/netlist.sh
+	sh rtl/netlist.sh $@

@@ -18,7 +18,8 @@ from meas.waves import read_wrdata
 LIMIT_PCT_FS = 2.0
 BUFFER_FLOOR = 0.25     # lowest input that the track-and-hold buffer follows
 SLOW_SEARCH = (50e-9, 500e-9)
-COLUMNS = ["v(xdut.fsout)", "v(trig)", "v(xdut.ssout)", "v(qout)", "v(vbl_f)", "v(hold)"]
+COLUMNS = ["v(xdut.fsout)", "v(trig)", "v(xdut.ssout)", "v(qout)", "v(vbl_f)", "v(hold)", "v(hit)"]
+CODE_ONE_GAIN = 1.125   # nominal gain of code 1 over code 0
 
 
 @dataclass
@@ -28,6 +29,9 @@ class Result:
     false_triggers: int = 0
     off_line: int = 0
     load_triggers: int = 0
+    hit_errors: int = 0
+    load_hits: int = 0
+    code_one_gain: float = None
     recovered: dict = field(default_factory=dict)
     lines: list = field(default_factory=list)
     worst_pct_fs: float = 0.0
@@ -39,7 +43,7 @@ class Result:
 
     @property
     def errors(self):
-        return self.missed + self.extra + self.false_triggers + self.off_line
+        return self.missed + self.extra + self.false_triggers + self.off_line + self.hit_errors
 
 
 def pulse_window(pulse):
@@ -75,6 +79,33 @@ def _triggers(result, edges, pulses, loads):
         if not any(start <= edge < stop for start, stop in excluded):
             result.false_triggers += 1
             result.lines.append(f"false trigger at {edge * 1e6:.3f} us")
+
+
+def _hits(result, waves, vdd, pulses, loads, edges):
+    """chctl's hit latch: set by each trigger edge of a slot, clear otherwise, never set by a load.
+
+    A slot's edges count from 400 ns before it, after the previous slot's clear.
+    """
+    t = waves["time"]
+    hit = waves["v(hit)"]
+
+    def level(time):
+        return float(np.interp(time, t, hit)) > vdd / 2
+
+    for pulse in pulses:
+        if not pulse.counted:
+            continue
+        read = pulse.time + planned.HIT_READ
+        expected = count_in(edges, pulse.time - 400e-9, read - 10e-9) > 0
+        if level(read) != expected:
+            result.hit_errors += 1
+            result.lines.append(f"hit {'set' if level(read) else 'clear'} after {pulse.pe:g} p.e. at "
+                                f"{pulse.time * 1e6:.2f} us, code {pulse.code}, "
+                                f"with{'' if expected else 'out'} a trigger")
+    for time, code in loads:
+        if level(time + planned.LOAD_WAIT - 20e-9):
+            result.load_hits += 1
+            result.lines.append(f"hit set by the load of code {code} at {time * 1e6:.2f} us")
 
 
 def _held_values(result, waves, vdd, pulses):
@@ -131,16 +162,23 @@ def evaluate(waves, vdd, pulses, loads, end):
     if t[-1] < end - 1e-9:
         raise ValueError(f"the run stops at {t[-1]:.4g} s, before the sequence's end {end:.4g} s")
     result = Result()
-    _triggers(result, rising_edges(t, waves["v(trig)"], vdd / 2), pulses, loads)
-    codes = sorted({pulse.code for pulse in pulses})
-    missing = [code for code in codes if code not in result.recovered]
+    edges = rising_edges(t, waves["v(trig)"], vdd / 2)
+    _triggers(result, edges, pulses, loads)
+    _hits(result, waves, vdd, pulses, loads, edges)
+    full = [code for code in planned.FULL_CODES if any(pulse.code == code for pulse in pulses)]
+    missing = [code for code in full if code not in result.recovered]
     if missing:
         raise ValueError(f"no recovery pulse at codes {missing}")
 
     strobes = _held_values(result, waves, vdd, pulses)
-    for code in codes:
+    for code in full:
         _slow_gain(result, code)
         _line(result, code, pulses)
+    pe = planned.CODE_ONE_PE
+    if (1, pe) in result.held and (0, pe) in result.held:
+        one = (result.held[(1, 0)] - result.held[(1, pe)]) / (result.held[(0, 0)] - result.held[(0, pe)])
+        result.code_one_gain = one
+        result.lines.append(f"code 1: slow gain at {pe} p.e. {one:.4f} times that of code 0")
 
     # Hold strobe against the slow peak. The hold's own kick dips ssout by about
     # 10 mV at the strobe, deeper than the peak of 10 p.e. at code 0, so only
@@ -168,6 +206,8 @@ def report(result):
         "off_line": result.off_line,
         "worst_line_pct_fs": f"{result.worst_pct_fs:.3f}",
         "load_triggers": result.load_triggers,
+        "hit_errors": result.hit_errors,
+        "load_hits": result.load_hits,
     }
     for code, ratio in sorted(result.gain_100_10.items()):
         figures[f"gain_100_10_c{code}"] = f"{ratio:.4f}"
@@ -178,6 +218,9 @@ def report(result):
     if (15, 100) in result.held:
         figures["held_100_c15_v"] = f"{result.held[(15, 100)]:.4f}"
         figures["floor_margin_mv"] = f"{(result.held[(15, 100)] - BUFFER_FLOOR) * 1e3:.1f}"
+    if result.code_one_gain is not None:
+        figures["code1_gain"] = f"{result.code_one_gain:.4f}"
+        figures["code1_err_pct"] = f"{100 * abs(result.code_one_gain / CODE_ONE_GAIN - 1):.3f}"
     figures["hold_skew_ns"] = f"{result.hold_skew * 1e9:.2f}"
     figures["vbl_excursion_mv"] = f"{result.vbl_excursion * 1e3:.3f}"
     figures["errors"] = result.errors
