@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHAIN_RUN := build/signoff/channel.sim.chain/spec/chain/tt
 
-.PHONY: all channel decks test check crossings layout model netlist
+.PHONY: all channel decks test check crossings layout model netlist datasheet
 all: channel
 
 # whole channel at tt: trigger times, held values and a plot
@@ -53,3 +53,10 @@ build/model/roc_channel.osdi: model/roc_channel.va
 netlist: build/chctl/chctl.spice
 build/chctl/chctl.spice: rtl/chctl.sv rtl/netlist.sh
 	sh rtl/netlist.sh $@
+
+# outside CI: the datasheet's figures and table from the last
+# `signoff run signoff/channel.toml`; RUN names that run in the table
+RUN ?= the last sign-off run
+datasheet:
+	$(PYTHON) -m meas.figures build/signoff/channel doc/fig
+	$(PYTHON) -m meas.results_table build/signoff/channel/spec/values.csv doc/results.rst "$(RUN)"

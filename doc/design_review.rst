@@ -222,16 +222,20 @@ was checked by one more reviewer (E1 to E5).
    * - D7
      - A single-bit code load fires the trigger.
      - high
-     - Not fixed in the circuit. The chain counts triggers during a load
-       (load_triggers, printed); chctl's blanking is not built yet.
-     - chain (load_triggers, printed); listed in signoff/pending.
+     - chctl blanks its hit latch for 8 gain_clk cycles after a load. The
+       steering lines are not stiffened, so trig still rises during a load
+       (load_triggers, printed), but no hit is latched.
+     - chain with chctl's gate netlist: load_hits, project row code_load_hits
+       at every corner; chctl_tb (a trig during and after blanking).
    * - D8
      - A reversed register or port list passes every bench that uses only codes
        0 and 15.
      - medium
-     - g0 g1 g2 g3 in every port list. chctl and the chain's load of code 1
-       through it are not built yet.
-     - not built yet (logic, in signoff/pending).
+     - g0 g1 g2 g3 in every port list. The chain loads codes 0, 1 and 15
+       serially through chctl's gate netlist, and code 1 must read 1.125 times
+       the slow gain of code 0 at 40 p.e. (a reversed register reads code 8).
+     - chain (code1_err_pct, project row code_one_gain); logic_bench and fault
+       F4 (register shifting the wrong way).
    * - D9
      - No bench powers up the whole channel; at ss_cold trig was stuck high for
        7.6 us.
@@ -308,8 +312,11 @@ was checked by one more reviewer (E1 to E5).
      - medium
      - The chain prints the 100/10 p.e. slow gain at each code, held at 0.98 by
        a project row; a test shows that a 10% droop fails it while the line
-       alone passes 5%. The model's second charge is not built yet.
-     - chain, tests/test_chain.py; model listed in signoff/pending.
+       alone passes 5%. The model is fitted at 1, 3, 20, 30 and 100 p.e. and
+       checked against the transistors at 10 p.e. and at 50 p.e., which lies
+       between fitting points.
+     - chain, tests/test_chain.py; model (peak10_err_pct, and check_err_pct
+       held by the project row model_compression); fault F2.
    * - E5
      - The shared bias was benched with one channel's load, and a 100 p.e. hit
        kicks vbl_f.

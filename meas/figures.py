@@ -58,6 +58,24 @@ def fired_fraction(charges, thresholds, sigma):
                      for q in charges])
 
 
+def linearity_tables(text):
+    """The model bench's record: [(charge, held)] of the model and [(charge, transistors, model)] of the swing."""
+    blocks, current = [], None
+    for line in text.splitlines():
+        if line.startswith("#"):
+            current = []
+            blocks.append(current)
+        elif line.strip():
+            if current is None:
+                raise ValueError("a value before the first header")
+            current.append([float(field) for field in line.split()])
+    if len(blocks) != 2 or not blocks[0] or not blocks[1]:
+        raise ValueError("expected two tables, the held record and the slow swing")
+    if any(len(row) != 2 for row in blocks[0]) or any(len(row) != 3 for row in blocks[1]):
+        raise ValueError("expected two columns in the held record and three in the swing table")
+    return np.array(blocks[0]), np.array(blocks[1])
+
+
 def _save(figure, target, caption):
     figure.text(0.01, 0.005, caption, fontsize=7, color="0.3")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
@@ -128,6 +146,51 @@ def threshold_curve(run, target):
           "(.noise, code 15): an estimate")
 
 
+def slow_linearity(run, target):
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.4), dpi=90)
+    for corner in ("tt", "ss_cold", "ss_hot", "ff_cold"):
+        path = run / "spec" / "model" / corner / "model_linearity.dat"
+        held, swing = linearity_tables(path.read_text())
+        slope, offset = np.polyfit(held[:, 0], held[:, 1], 1)
+        scale = abs(slope) * 100
+        left.plot(held[:, 0], 100 * (held[:, 1] - (slope * held[:, 0] + offset)) / scale, marker=".", label=corner)
+        if corner == "tt":
+            right.plot(swing[:, 0], swing[:, 1] * 1e3, "o", label="transistors")
+            right.plot(swing[:, 0], swing[:, 2] * 1e3, "-", label="model")
+    left.axhline(2, color="0.4", linewidth=0.8, linestyle="--")
+    left.axhline(-2, color="0.4", linewidth=0.8, linestyle="--")
+    left.set_xlabel("charge (p.e.), gain code 15")
+    left.set_ylabel("held value off its line (% FS)")
+    left.set_title("Slow channel linearity (model)")
+    left.legend(fontsize=7)
+    right.set_xlabel("charge (p.e.), gain code 15")
+    right.set_ylabel("slow shaper swing (mV)")
+    right.set_title("Model against transistors, tt")
+    right.legend(fontsize=8)
+    for axis in (left, right):
+        axis.grid(True, linewidth=0.3)
+    _save(figure, target, "model bench at each locked corner: fitted to block runs (drawn preamp and fshaper "
+          "extracted), then 25 charges through the model")
+
+
+def powerup(run, target):
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=90)
+    for corner in ("tt", "ss_cold"):
+        waves = read_wrdata(run / "spec" / "powerup" / corner / "powerup.dat", ["v(trig)", "v(vth)", "v(xdut.fsout)"])
+        t = waves["time"] * 1e6
+        line, = upper.plot(t, waves["v(xdut.fsout)"], linewidth=1, label=f"fsout, {corner}")
+        upper.plot(t, waves["v(vth)"], linewidth=1, linestyle="--", color=line.get_color(), label=f"vth, {corner}")
+        lower.plot(t, waves["v(trig)"], linewidth=1, label=f"trig, {corner}")
+    upper.set_ylabel("V")
+    upper.set_title("Power-up: 1 us supply ramp, 0.33 p.e. every 1 us")
+    upper.legend(fontsize=7, ncol=2)
+    lower.set_ylabel("trig (V)")
+    lower.set_xlabel("time from the start of the ramp (us)")
+    for axis in (upper, lower):
+        axis.grid(True, linewidth=0.3)
+    _save(figure, target, "powerup bench, one bias with 32 channels' load, code 0, drawn core extracted")
+
+
 def main():
     if len(sys.argv) != 3:
         sys.exit("usage: python3 -m meas.figures RUN_FOLDER FIGURE_FOLDER")
@@ -135,7 +198,8 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     failed = []
     for name, draw in (("fast_pulses", fast_pulses), ("gain_ratios", gain_ratios),
-                       ("threshold_curve", threshold_curve)):
+                       ("threshold_curve", threshold_curve), ("slow_linearity", slow_linearity),
+                       ("powerup", powerup)):
         try:
             draw(run, folder / f"{name}.png")
             print(f"wrote {folder / name}.png")

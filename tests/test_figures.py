@@ -2,7 +2,7 @@
 
 import pytest
 
-from meas.figures import figure_value, fired_fraction, ratio_errors
+from meas.figures import figure_value, fired_fraction, linearity_tables, ratio_errors
 
 
 def ratio_text(skip=None, sign="-"):
@@ -49,3 +49,27 @@ def test_fired_fraction_is_half_at_the_threshold_and_steps_with_small_noise():
         fired_fraction([0.2], [], 0.01)
     with pytest.raises(ValueError):
         fired_fraction([0.2], [0.2], 0.0)
+
+
+RECORD = """# model: charge (p.e.), held qout (V), code 15
+1.0 0.876
+100.0 0.335
+
+# slow-shaper swing (V) at code 15: charge (p.e.), transistors, model
+10.0 0.0556 0.0561
+"""
+
+
+def test_linearity_tables_split_the_two_records():
+    held, swing = linearity_tables(RECORD)
+    assert held.tolist() == [[1.0, 0.876], [100.0, 0.335]]
+    assert swing.tolist() == [[10.0, 0.0556, 0.0561]]
+
+
+def test_linearity_tables_refuse_a_missing_or_garbled_table():
+    with pytest.raises(ValueError):
+        linearity_tables(RECORD.split("\n\n")[0])
+    with pytest.raises(ValueError):
+        linearity_tables(RECORD.replace("0.0561", ""))
+    with pytest.raises(ValueError):
+        linearity_tables(RECORD.replace("0.335", "x"))
