@@ -31,8 +31,9 @@ benches/gain_ratio.sp: meas/gain_plan.py
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the decks are committed: tests compare them with their plans before anything regenerates them
-check: test layout model netlist
+# the decks are committed: tests compare them with their plans before anything regenerates them;
+# the model and the gate netlist are built first, since tests run them
+check: model netlist test layout
 	@set -e; for config in $(CONFIGS); do $(SIGNOFF) run $$config; done
 	@echo "== signoff/pending =="
 	@cat signoff/pending
