@@ -240,8 +240,12 @@ was checked by one more reviewer (E1 to E5).
      - No bench powers up the whole channel; at ss_cold trig was stuck high for
        7.6 us.
      - medium
-     - Not built yet.
-     - powerup, listed in signoff/pending.
+     - The powerup bench ramps the supply in 1 us with 32 channels on the
+       bias and sends 0.33 p.e. every microsecond. It finds the cause: each
+       channel's 500 kOhm, 3.4 pF fast reference filter on vbl_f (109 pF over
+       32 channels). Not mended yet; one scratch attempt is in
+       doc/notes/bias-powerup-load.rst.
+     - powerup (project row powerup_ready, listed in signoff/pending).
    * - D10
      - fast_tp returned a window's edge as its peak, so the twice-
        differentiated shape passed.
@@ -321,6 +325,10 @@ was checked by one more reviewer (E1 to E5).
      - The shared bias was benched with one channel's load, and a 100 p.e. hit
        kicks vbl_f.
      - medium
-     - Not built yet: the 32-channel load on the bias benches and the crosstalk
-       bench.
-     - listed in signoff/pending (powerup, crosstalk, bias_32_channels).
+     - startup and powerup carry 32 channels on vn, vbl_f and vbl_s as
+       instances. The crosstalk bench puts 100 p.e. at code 15 into one of two
+       channels: the other stays silent and moves by 3 to 6 mV, which scaled
+       to 31 aggressors exceeds the threshold gap. The kick on vbl_f is under
+       0.1 mV, so the path is elsewhere and not traced yet.
+     - startup (32 channels); crosstalk (project row crosstalk_quiet, and
+       crosstalk_31_aggressors in signoff/pending).
