@@ -176,7 +176,10 @@ gain_clk period (flow bench), and inputs may change from 0.5 to 5 ns after
 the edge. A code change kicks the fast shaper hard enough to raise trig, so
 chctl blanks hit for 8 gain_clk edges after the load, and gain_clk must keep
 running until then. In the chain bench the kick raised trig during the loads
-of codes 1 and 15 while hit stayed clear at every corner (load_hits = 0).
+of codes 1 and 15 while hit stayed clear at tt, ss_cold and ss_hot
+(load_hits = 0). At ff_cold the transistor-level chctl left hit set after
+both loads and then missed every trigger; this is open (signoff/pending,
+code_load_hits and code_one_gain).
 
 Threshold. The chip's one threshold DAC takes vbl_f as its reference, so vth
 is given as an offset below vbl_f. 0.17 p.e. at code 0 is
