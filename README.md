@@ -66,7 +66,7 @@ unmet is listed, with its figure and its attempts, in `signoff/pending`.
 | model against transistors, 10 p.e. | 3% | 0.77% | 0.83% (ff_cold) | model and extracted blocks | model |
 | idle power, codes 0 and 15 | 2 mW | 1.33 mW | tt only | extracted core | power |
 | whole channel, tt | 0 errors | 0 | tt only | extracted core | chain |
-| whole channel, every corner | 0 errors | 0 | 4 (ss_hot), 3 (ss_cold), pending | extracted core | chain |
+| whole channel, every corner | 0 errors | 0 | 9 (ff_cold, chctl's hit latch, run a9d9584), 4 (ss_hot), 3 (ss_cold), pending | extracted core | chain |
 | preamp regulation loop | 45 deg | 70.8 deg | 63.1 deg (ff_cold) | schematic | stab_pre |
 | fast OTA loop | 45 deg | 75.6 deg | 72.4 deg (ff_cold) | schematic | stab_fast |
 | slow OTA loop | 45 deg | 76.1 deg | 71.4 deg (ff_cold) | schematic | stab_slow |
@@ -98,7 +98,8 @@ signoff/preamp.toml (gate_line_pole, at least 70 MHz), signoff/fshaper.toml
 the cases that failed at the crossing corners (doc/crossings.rst). Four faults
 are planted, each a patch applied to a copy: F1 (tests/faults/f1_fast_feedback_cap.patch,
 caught by pm_fast), F2 (f2_slow_bank_twice.patch, the slow bank sized twice,
-caught by the model's slow_linearity), F3 (f3_mirror_unit_width.patch, caught
+which moves the model's slow_linearity to 4.04% at tt and 14.4% at ff_cold; signoff
+cannot judge it while slow_linearity misses without it, so it is pending), F3 (f3_mirror_unit_width.patch, caught
 by LVS) and F4 (f4_gain_shift_reversed.patch, the gain register shifting the
 wrong way, caught by logic_bench).
 
