@@ -17,134 +17,83 @@ XCMP ib_cmp ib_cmp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 p
 XTH ib_th ib_th vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends channel_load
 
-* 1 us ramp
-Vfast sfast 0 pwl(0 0 1u {vdd})
-Rfast sfast vfast 0.5
-Xfast vfast 0 vn_f vblf_f vbls_f bias
-Vmf vfast lpre_f 0
-Xload0f vfast 0 vn_f vblf_f vbls_f lpre_f channel_load
-Xloadf1 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf2 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf3 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf4 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf5 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf6 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf7 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf8 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf9 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf10 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf11 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf12 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf13 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf14 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf15 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf16 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf17 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf18 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf19 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf20 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf21 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf22 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf23 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf24 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf25 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf26 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf27 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf28 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf29 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf30 vfast 0 vn_f vblf_f vbls_f vfast channel_load
-Xloadf31 vfast 0 vn_f vblf_f vbls_f vfast channel_load
+* The kit's models take about 1 MB a transistor in ngspice, so one loaded
+* bias is ramped twice (1 us, then 1 ms, by alterparam) rather than two
+* loaded biases at once. The forced start's load is channel 0 alone: the
+* other channels draw no DC current from vn, vbl_f or vbl_s, and the supplies
+* are ideal, so their supply current does not move the forced start.
+.param ramp=1u
 
-* 1 ms ramp
-Vslow sslow 0 pwl(0 0 1m {vdd})
-Rslow sslow vslow 0.5
-Xslow vslow 0 vn_s vblf_s vbls_s bias
-Vms vslow lpre_s 0
-Xload0s vslow 0 vn_s vblf_s vbls_s lpre_s channel_load
-Xloads1 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads2 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads3 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads4 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads5 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads6 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads7 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads8 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads9 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads10 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads11 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads12 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads13 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads14 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads15 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads16 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads17 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads18 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads19 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads20 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads21 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads22 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads23 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads24 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads25 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads26 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads27 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads28 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads29 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads30 vslow 0 vn_s vblf_s vbls_s vslow channel_load
-Xloads31 vslow 0 vn_s vblf_s vbls_s vslow channel_load
+* ramped bias
+Vramp vramp 0 pwl(0 0 {ramp} {vdd})
+Xramp vramp 0 vn_r vblf_r vbls_r bias
+Vmr vramp lpre_r 0
+Xload0 vramp 0 vn_r vblf_r vbls_r lpre_r channel_load
+Xload1 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload2 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload3 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload4 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload5 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload6 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload7 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload8 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload9 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload10 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload11 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload12 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload13 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload14 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload15 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload16 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload17 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload18 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload19 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload20 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload21 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload22 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload23 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload24 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload25 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload26 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload27 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload28 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload29 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload30 vramp 0 vn_r vblf_r vbls_r vramp channel_load
+Xload31 vramp 0 vn_r vblf_r vbls_r vramp channel_load
 
 * forced start: core alone, kicked by a bench current that ends at 200 ns
-Vforced sforced 0 {vdd}
-Rforced sforced vforced 0.5
+Vforced vforced 0 {vdd}
 Xforced vforced 0 vn_x vp_x vblf_x vbls_x bias_core
 Ikick vp_x vn_x pwl(0 0 10n 20u 200n 20u 210n 0)
 Vmx vforced lpre_x 0
-Xload0x vforced 0 vn_x vblf_x vbls_x lpre_x channel_load
-Xloadx1 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx2 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx3 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx4 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx5 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx6 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx7 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx8 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx9 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx10 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx11 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx12 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx13 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx14 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx15 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx16 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx17 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx18 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx19 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx20 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx21 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx22 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx23 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx24 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx25 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx26 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx27 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx28 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx29 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx30 vforced 0 vn_x vblf_x vbls_x vforced channel_load
-Xloadx31 vforced 0 vn_x vblf_x vbls_x vforced channel_load
+Xloadx vforced 0 vn_x vblf_x vbls_x lpre_x channel_load
 
 .options klu
-.save i(vmf) i(vms) i(vmx) v(vblf_f) v(vbls_f) v(vblf_x) v(vbls_x)
+.save i(vmr) i(vmx) v(vblf_x) v(vbls_x)
 .control
 set num_threads=1
 * start from an unpowered state: a tran with uic, so the operating point cannot pick a state
+tran 20n 200u 0 2u uic
+meas tran i_fast find i(vmr) at=195u
+meas tran i_forced_fast find i(vmx) at=195u
+set first_fast = "$&i_fast"
+set first_forced = "$&i_forced_fast"
+
+alterparam ramp=1m
+reset
 tran 20n 1.1m 0 2u uic
-meas tran i_fast find i(vmf) at=1.09m
-meas tran i_slow find i(vms) at=1.09m
+meas tran i_slow find i(vmr) at=1.09m
 meas tran i_forced find i(vmx) at=1.09m
 meas tran vblf find v(vblf_x) at=1.09m
 meas tran vbls find v(vbls_x) at=1.09m
 if (i_forced < 1u)
   echo "error: the forced start did not start"
+  quit 1
+end
+let i_fast = $first_fast
+let i_forced_fast = $first_forced
+if (abs(i_forced_fast/i_forced - 1) > 1e-3)
+  echo "error: the forced start differs between the two runs"
   quit 1
 end
 let r_fast = min(vecmin(i_fast/i_forced), vecmin(i_forced/i_fast))
