@@ -18,6 +18,7 @@ READ_DELAY = 0.8e-6     # held value read this long after hold rises
 RECOVERY_DELAY = 200e-9 # 0.33 p.e. this long after each 100 p.e.
 LOAD_WAIT = 1.5e-6      # code load to the next slot
 EDGE = 2e-9             # logic inputs and hold
+EDGE_POINTS = 10        # pieces of each logic edge
 PIN_RESISTANCE = 1e3
 VTH_RESISTANCE = 10e3
 FULL_SCALE_PE = 100
@@ -78,14 +79,30 @@ def _pwl(points):
     return " ".join(f"{t} {v}" for t, v in points)
 
 
+def _level(share):
+    """A PWL level as a share of vdd."""
+    if share == 0:
+        return "0"
+    return "{vdd}" if share == 1 else f"{{{share:g}*vdd}}"
+
+
 def _steps(changes):
-    """PWL points of a logic level that starts low and takes each (time, high) in turn."""
-    points, level = [(0, "0")], "0"
+    """PWL points of a logic level that starts low and takes each (time, high) in turn.
+
+    Each edge is drawn as EDGE_POINTS straight pieces. ngspice puts a breakpoint
+    on every corner and takes its first step after one at a tenth of the way to
+    the next, so the corners hold the step near 20 ps through every edge of
+    chctl's inputs. With two corners an edge the step grew to 0.6 ns across it,
+    which the kit cells' femtofarad nodes do not survive at ff_cold: whole
+    registers flipped on a falling gain_clk edge.
+    """
+    points, level = [(0, "0")], False
     for time, high in changes:
-        new = "{vdd}" if high else "0"
-        if new != level:
-            points += [(f"{time:.6g}", level), (f"{time + EDGE:.6g}", new)]
-            level = new
+        if high != level:
+            for number in range(EDGE_POINTS + 1):
+                share = number / EDGE_POINTS
+                points.append((f"{time + share * EDGE:.9g}", _level(share if high else 1 - share)))
+            level = high
     return points
 
 
@@ -150,6 +167,11 @@ def deck():
         "Xctl vdig 0 rst_n gain_d gain_clk gain_load trig hit_clr gain_q g0 g1 g2 g3 hit chctl",
         "Chit hit 0 10f",
         "Cgain_q gain_q 0 10f",
+        "* A cell's node holds 1 to 4 fC, under ngspice's default charge tolerance of",
+        "* 10 fC, and trig's edges were crossed in 1 to 10 ns steps, so the hit latch",
+        "* missed rising trig edges and set on slow falling ones (ff_cold, ss_cold).",
+        "* The charge tolerance goes under that charge and reltol to 1e-4.",
+        ".option chgtol=1e-16 reltol=1e-4",
         "",
         "* threshold from the bench, set before and after the calibration run",
         "Vvth vths 0 0.8",

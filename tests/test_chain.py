@@ -227,3 +227,19 @@ def test_chain_deck_follows_the_plan(monkeypatch):
 def test_gain_ratio_deck_matches_its_plan():
     from meas import gain_plan
     assert (BENCHES / "gain_ratio.sp").read_text() == gain_plan.deck()
+
+
+def test_chain_logic_edges_are_drawn_in_pieces():
+    pulses, loads, _ = chain_plan.plan()
+    inputs = chain_plan.logic_inputs(pulses, loads)
+    for name, points in inputs.items():
+        times = [float(t) for t, _ in points]
+        assert all(later > earlier for earlier, later in zip(times, times[1:])), name
+    time, _ = loads[0]
+    rise = time + 0.5 * chain_plan.CLOCK
+    edge = [(float(t), v) for t, v in inputs["gain_clk"] if rise - 1e-12 <= float(t) <= rise + chain_plan.EDGE + 1e-12]
+    assert len(edge) == chain_plan.EDGE_POINTS + 1
+    assert edge[0][1] == "0" and edge[-1][1] == "{vdd}"
+    shares = [float(v.strip("{}").split("*")[0]) for _, v in edge[1:-1]]
+    assert shares == sorted(shares) and 0 < shares[0] < shares[-1] < 1
+    assert ".option chgtol=" in chain_plan.deck()

@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -181,24 +182,33 @@ def test_converter_fails_on_garbled_input(tmp_path):
 EDGES = [30 + 20 * index for index in range(14)]
 
 
-def pwl(name, points):
+def pwl(name, points, vdd):
     """A PWL source from (ns, level) steps with 0.5 ns edges; levels are 0 or 1 of vdd."""
     text, level = ["0 0"], 0
     for time, new in points:
-        text += [f"{time}n {level * 1.8}", f"{time + 0.5}n {new * 1.8}"]
+        text += [f"{time}n {level * vdd}", f"{time + 0.5}n {new * vdd}"]
         level = new
     return f"V{name} {name} 0 PWL({' '.join(text)})"
 
 
-def transistor_deck(spice):
+def corner(name):
+    """A corner of the locked limits: process, vdd and temp."""
+    limits = tomllib.loads((ROOT / "signoff" / "channel.limits.toml").read_text())
+    found = [entry for entry in limits["corner"] if entry["name"] == name]
+    assert len(found) == 1, f"no corner {name}"
+    return found[0]
+
+
+def transistor_deck(spice, where):
+    vdd = where["vdd"]
     clock = [step for edge in EDGES for step in ((edge, 1), (edge + 10, 0))]
     sources = [
-        pwl("rst_n", [(15, 1)]),
-        pwl("gain_clk", clock),
-        pwl("gain_d", [(80, 1), (100, 0)]),
-        pwl("gain_load", [(100, 1), (120, 0)]),
-        pwl("trig", [(150, 1), (180, 0), (300, 1), (330, 0)]),
-        pwl("hit_clr", [(360, 1), (380, 0)]),
+        pwl("rst_n", [(15, 1)], vdd),
+        pwl("gain_clk", clock, vdd),
+        pwl("gain_d", [(80, 1), (100, 0)], vdd),
+        pwl("gain_load", [(100, 1), (120, 0)], vdd),
+        pwl("trig", [(150, 1), (180, 0), (300, 1), (330, 0)], vdd),
+        pwl("hit_clr", [(360, 1), (380, 0)], vdd),
     ]
     probes = {
         "g0_before": ("g0", 105), "g1_before": ("g1", 105), "g2_before": ("g2", 105), "g3_before": ("g3", 105),
@@ -207,11 +217,14 @@ def transistor_deck(spice):
         "hit_blanked": ("hit", 200), "hit_set": ("hit", 340), "hit_cleared": ("hit", 400), "g0_end": ("g0", 400),
     }
     measures = "\n".join(f"meas tran {name} find v({node}) at={time}n" for name, (node, time) in probes.items())
-    deck = f"""chctl gate netlist at transistor level
-.lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
+    # The cells' nodes hold a few femtofarads, which ngspice's step control does
+    # not follow, so the step is held to 0.1 ns: at 0.5 ns a register could miss
+    # a shift at ff_cold.
+    deck = f"""chctl gate netlist at transistor level, {where['name']}
+.lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice {where['process']}
+.temp {where['temp']}
 .include {spice}
-Vdd vdd 0 1.8
+Vdd vdd 0 {vdd}
 {chr(10).join(sources)}
 Xchctl vdd 0 rst_n gain_d gain_clk gain_load trig hit_clr gain_q g0 g1 g2 g3 hit chctl
 * loads of the gain lines and the next channel's gain_d
@@ -223,7 +236,7 @@ Cq gain_q 0 5f
 Chit hit 0 5f
 .save v(g0) v(g1) v(g2) v(g3) v(gain_q) v(hit)
 .control
-tran 0.5n 420n
+tran 0.1n 420n
 {measures}
 .endc
 .end
@@ -231,21 +244,27 @@ tran 0.5n 420n
     return deck, list(probes)
 
 
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
-def test_gate_netlist_loads_code_1_and_latches_hit(tmp_path):
+@pytest.fixture(scope="module")
+def gate_netlist(tmp_path_factory):
     for tool in ("yosys", "ngspice"):
         assert shutil.which(tool), f"{tool} is not on PATH"
-    spice = tmp_path / "chctl.spice"
+    spice = tmp_path_factory.mktemp("netlist") / "chctl.spice"
     built = subprocess.run(["sh", str(ROOT / "rtl" / "netlist.sh"), str(spice)], cwd=ROOT, capture_output=True,
                            text=True, timeout=300)
     assert built.returncode == 0, built.stdout + built.stderr
-    assert (tmp_path / "chctl_cells.spice").exists()
+    assert (spice.parent / "chctl_cells.spice").exists()
     header = re.search(r"(?m)^\.subckt chctl (.*)$", spice.read_text())
     assert header and header[1].split() == PORTS
+    return spice
 
+
+@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="PDK_ROOT is not set")
+@pytest.mark.parametrize("corner_name", ["tt", "ff_cold"])
+def test_gate_netlist_loads_code_1_and_latches_hit(tmp_path, gate_netlist, corner_name):
+    where = corner(corner_name)
     run = tmp_path / "run"
     run.mkdir()
-    deck, names = transistor_deck(spice)
+    deck, names = transistor_deck(gate_netlist, where)
     (run / "chctl_tb.sp").write_text(deck)
     (run / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n")
     done = subprocess.run(["ngspice", "-b", "chctl_tb.sp"], cwd=run, capture_output=True, text=True, timeout=600,
@@ -256,7 +275,7 @@ def test_gate_netlist_loads_code_1_and_latches_hit(tmp_path):
     found = figures(log)
     assert set(names) <= set(found), f"missing measures: {set(names) - set(found)}"
 
-    high, low = 0.9 * 1.8, 0.1 * 1.8
+    high, low = 0.9 * where["vdd"], 0.1 * where["vdd"]
     expected = {
         "g0_before": 0, "g1_before": 0, "g2_before": 0, "g3_before": 0,
         "g0_loaded": 1, "g1_loaded": 0, "g2_loaded": 0, "g3_loaded": 0,
