@@ -44,7 +44,7 @@ Xpulse in_a 0 pmt_pulse q=16p t0=1u
 .csparam offset={vth_offset}
 .csparam supply={vdd}
 .options klu
-.save v(xb.fsout) v(vbl_f) v(trig_a) v(trig_b)
+.save v(xb.fsout) v(vth_b) v(vbl_f) v(trig_a) v(trig_b)
 .control
 set num_threads=1
 set wr_singlescale
@@ -60,8 +60,8 @@ end
 
 * b's shift is read from the pulse's onset, 10 ns before its peak, to the end
 tran 0.1n 2.5u 0 2n
-wrdata crosstalk.dat v(xb.fsout) v(vbl_f) v(trig_a) v(trig_b)
+wrdata crosstalk.dat v(xb.fsout) v(vth_b) v(vbl_f) v(trig_a) v(trig_b)
 shell PYTHONPATH=$ROOT python3 -m meas.crosstalk crosstalk.dat 0.99e-6 2.5e-6 $&supply
-echo "note: b_shift_31_mv is b_shift_mv times 31, a linear scaling of this one-aggressor run"
+echo "note: b_shift_31_mv and b_toward_31_mv are b_shift_mv and b_toward_mv times 31, a linear scaling of this one-aggressor run"
 .endc
 .end

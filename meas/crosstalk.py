@@ -30,6 +30,22 @@ def excursion(t, v, start, stop):
     return value - rest
 
 
+def fall_toward(t, v, start, stop):
+    """Largest fall of v below its rest level in [start, stop], in V, and 0 if it never falls.
+
+    The rest level is taken as in excursion. Channel b fires when its fsout
+    falls below its threshold, so only this side of fsout less vth counts
+    against the gap between them.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    rest = mean_in(t, v, start - BEFORE[0], start - BEFORE[1])
+    inside = (t >= start) & (t <= stop)
+    if not inside.any():
+        raise ValueError(f"no samples in {start} to {stop}")
+    return max(0.0, rest - float(v[inside].min()))
+
+
 def figures(waves, start, stop, vdd):
     t = waves["time"]
     shift = excursion(t, waves["v(xb.fsout)"], start, stop)
@@ -38,13 +54,18 @@ def figures(waves, start, stop, vdd):
     a_edges = rising_edges(t, waves["v(trig_a)"], vdd / 2)
     if len(a_edges) == 0:
         raise ValueError("channel a does not fire on its charge")
-    return {
+    printed = {
         "a_triggers": len(a_edges),
         "b_triggers": len(edges),
         "b_shift_mv": shift * 1e3,
         "b_shift_31_mv": AGGRESSORS * shift * 1e3,
         "vblf_kick_mv": kick * 1e3,
     }
+    if "v(vth_b)" in waves:
+        toward = fall_toward(t, waves["v(xb.fsout)"] - waves["v(vth_b)"], start, stop)
+        printed["b_toward_mv"] = toward * 1e3
+        printed["b_toward_31_mv"] = AGGRESSORS * toward * 1e3
+    return printed
 
 
 def main(argv):
@@ -52,7 +73,7 @@ def main(argv):
         sys.exit("usage: python3 -m meas.crosstalk WAVES START STOP VDD")
     try:
         start, stop, vdd = (float(value) for value in argv[1:])
-        waves = read_wrdata(argv[0], ["v(xb.fsout)", "v(vbl_f)", "v(trig_a)", "v(trig_b)"])
+        waves = read_wrdata(argv[0], ["v(xb.fsout)", "v(vth_b)", "v(vbl_f)", "v(trig_a)", "v(trig_b)"])
         printed = figures(waves, start, stop, vdd)
     except ValueError as error:
         print(f"error: crosstalk: {error}")
