@@ -59,8 +59,64 @@ Xm2 b2 a vss vss sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps
 Xcl out vss sky130_fd_pr__cap_mim_m3_1 w={fs_cl_w} l={fs_cl_w}
 .ends fs_ota
 
-* overload clamp: W gives about 1 mA at 0.7 V over its onset
-.param fs_clamp_w = 80
+* baseline restorer
+* After an overload C_c drains through R_X and R_in for 300 ns and holds fsout
+* above vblf. Past an onset of about 7 mV the restorer sinks a current from X
+* and pushes the same into m, so the charge circulates around C_c alone and a
+* later pulse rides on a restored baseline. At rest every output is cut off.
+.subckt fs_restorer vdd vss fsout ref x m gx
+
+* 2 uA bias, a copy of the standing source
+Xbsrc bn gx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* l = 4 so that the tail and the sink on r match
+Xbn bn bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtail1 tail bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtail2 tail bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsink1 r bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsink2 r bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pair of unit devices, seven on fsout against eight on ref
+* The sense side takes half the tail about 7 mV above ref. Equal units set the
+* offset: a 3 um and a 4 um finger fall in different model bins. Small units
+* keep the gate load on fsout at 3.5 um2.
+Xsense1 s fsout tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsense2 s fsout tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsense3 s fsout tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsense4 s fsout tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsense5 s fsout tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsense6 s fsout tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xsense7 s fsout tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xref1 a ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xref2 a ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xref3 a ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xref4 a ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xref5 a ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xref6 a ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xref7 a ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xref8 a ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* sense current doubled into r
+* low Vt for headroom at 1.62 V; Xrd loads the reference side as Xsd the sense side
+Xrd a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsd s s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsm1 r s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsm2 r s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* outputs: the excess over the sink, eight times out of X and into m
+* Eight, not four: at ss_cold the drawn restorer at four left fsout 17 mV high
+* 190 ns after 100 p.e. Drains in the middle keep the junctions on X and m small.
+Xout r r vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xnx x r vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xnp p r vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* regular Vt: a low-Vt mirror leaked 7 nA into m at rest and moved fsout 0.3 mV
+Xpd p p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xpm m p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+.ends fs_restorer
+
+* overload clamp: W gives about 0.5 mA at 0.7 V over its onset
+* W 40: the restorer returns what the softer clamp lets onto C_c, and X loses
+* 0.06 ns of peaking time at ss_hot
+.param fs_clamp_w = 40
 .param fs_clamp_l = 440
 
 .subckt fshaper vdd vss ifast fsout vbl ib
@@ -95,6 +151,10 @@ Xcrep vclamp vclamp crep vdd sky130_fd_pr__pfet_01v8_lvt w={fs_clamp_w/16} l=0.3
 Xcres vclamp vss vss sky130_fd_pr__res_high_po w={fs_r_w} l={fs_clamp_l}
 * 0.3 pF holds vclamp against the clamp's gate coupling
 Xcdec vclamp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+
+* overload charge on C_c returned
+* The clamp alone left fsout 15 to 17 mV high 200 ns after 100 p.e.
+Xblr vdd vss fsout vblf ifast m gx fs_restorer
 
 * coupling and feedback
 * C_c 4.4 pF, R_in 22.6k: tau_c 100 ns, tail back through R_in + R_X in 300 ns

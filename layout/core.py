@@ -350,12 +350,13 @@ class Flipped(list):
     """A row drawn upside down: sources and drains face the channel below, gate bars the one above."""
 
 
-def assemble(layout, name, rows, ports, straps=(), wells=(), near=()):
+def assemble(layout, name, rows, ports, straps=(), wells=(), near=(), local=()):
     """Stack rows of devices; the channel between two rows holds met2 tracks, and met1 spines on the left join them.
 
     rows: lists of (function, arguments); each function draws at x and returns its width and pins. A net in
     straps joins its channels with met3 straps over the rows instead of a spine. wells: (first, last) row
-    ranges that share one nwell. Nets in near take the tracks next to their rows."""
+    ranges that share one nwell. Nets in near take the tracks next to their rows. A net in local reaches its spine
+    from the lower half of a channel only, where a jumper joins both halves."""
     drawn = []
     for items in rows:
         row = Canvas(layout, f"{name}_row{len(drawn)}")
@@ -397,11 +398,14 @@ def assemble(layout, name, rows, ports, straps=(), wells=(), near=()):
             jumpers[channel, net] = clear_spot((min(xs) + max(xs)) / 2, taken, start)
             taken.append(jumpers[channel, net])
 
+    def spined(channel, half, net):
+        return net in spine_x and not (net in local and half == "down" and (channel, net) in jumpers)
+
     # extents; a strapped net spans the same x in all its channels
     extent = {}
     for (channel, half), nets in halves.items():
         for net, xs in nets.items():
-            xs = [x + start for x in xs] + ([spine_x[net]] if net in spine_x else [])
+            xs = [x + start for x in xs] + ([spine_x[net]] if spined(channel, half, net) else [])
             if (channel, net) in jumpers:
                 xs.append(jumpers[channel, net])
             extent[channel, half, net] = [min(xs), max(xs)]
@@ -442,7 +446,7 @@ def assemble(layout, name, rows, ports, straps=(), wells=(), near=()):
                 px, py = px + start, py + offsets[source]
                 top.box("met1", px - WIRE / 2, py, px + WIRE / 2, level + (STUB_END if half == "up" else -STUB_END))
                 top.square("via", px, level, 0.15)
-        if net in spine_x:
+        if spined(channel, half, net):
             top.square("via", spine_x[net], level, 0.15)
         if (channel, net) in jumpers:
             top.square("via", jumpers[channel, net], level, 0.15)
@@ -503,7 +507,7 @@ def apart(items):
     return spaced
 
 
-def strip(devices, kind, pattern, lvt=False):
+def strip(devices, kind, pattern, lvt=False, below=()):
     """A mos() call from (device, share of its fingers) pairs; "dummy" at an end adds a finger tied to the end net.
 
     Fingers keep the schematic's w/nf, so that the extracted devices fall in the same model bins."""
@@ -529,7 +533,7 @@ def strip(devices, kind, pattern, lvt=False):
     if pattern[-1][0] == "dummy":
         sd, gates = sd + [sd[-1]], gates + [sd[-1]]
     length, finger = shapes.pop()
-    return mos, (kind, length, finger, sd, gates, lvt)
+    return mos, (kind, length, finger, sd, gates, lvt, None, tuple(below))
 
 
 def comp(layout, cells):
@@ -563,6 +567,9 @@ def fshaper(layout, cells):
     ota = {"inp": "vblf", "out": "fsout"}
     devices = {name: ([ota.get(net, net) for net in nets], model, size) for name, (nets, model, size) in cells["fs_ota"].items()}
     devices |= cells["fshaper"]
+    pins = dict(zip(cells["fs_restorer"].ports, cells["fshaper"]["Xblr"][0]))
+    devices |= {f"Xblr/{name}": ([pins.get(net, f"blr_{net}") for net in nets], model, size)
+                for name, (nets, model, size) in cells["fs_restorer"].items()}
     size = {name: devices[name][2] for name in devices}
     width, thin = size["Xrx"]["w"], size["Xrvf"]["w"]
     assert width == size["Xrin"]["w"] == size["Xrf1"]["w"] == size["Xrf2"]["w"] == size["Xcres"]["w"] and thin == size["Xrflt"]["w"]
@@ -576,10 +583,16 @@ def fshaper(layout, cells):
     filters = ([(size["Xrvf"]["l"] / 7, "vss", "vss", "top")] + chain("rvf", size["Xrvf"], 7, "vbl", "vblf", "top")
                + chain("rflt", size["Xrflt"], 7, "gx", "vcp", "top") + [(size["Xrflt"]["l"] / 7, "vss", "vss", "top")])
     height = max(unit[0] for unit in precise)
+
+    # restorer pair under C_f's fsout pin, the sense units first, so that one short gate bar loads fsout
+    sense = [f"Xsense{n}" for n in range(1, 8)] + [f"Xref{n}" for n in range(1, 9)]
     rows = [
         [strip(devices, "p", [("Xcflt", 1)], lvt=True), strip(devices, "n", [("Xcvf", 1)])],
-        [strip(devices, "p", [("Xclamp", 1)], lvt=True), strip(devices, "p", [("Xcrep", 1)], lvt=True),
-         strip(devices, "p", [("Xstand", 1)], lvt=True), strip(devices, "p", [("Xcsrc", 1)], lvt=True),
+        [strip(devices, "n", [("Xblr/Xout", 1)]),
+         strip(devices, "n", [("Xblr/Xnx", 1), ("Xblr/Xnp", 1)], below=["blr_p"]),
+         strip(devices, "p", [("Xblr/Xpm", 1), ("Xblr/Xpd", 1)], below=["blr_p"]),
+         strip(devices, "p", [("Xclamp", 1)], lvt=True), strip(devices, "p", [("Xcrep", 1)], lvt=True),
+         strip(devices, "p", [("Xstand", 1)], lvt=True), strip(devices, "p", [("Xcsrc", 1), ("Xblr/Xbsrc", 1)], lvt=True, below=["blr_bn"]),
          (mim, (size["Xcx"]["w"], "ifast", "vss", "up", "down")),
          (mim, (size["Xcdec"]["w"], "vclamp", "vss", "up", "down"))],
         [(resistors, (width, precise)), (resistors, (thin, filters, height)),
@@ -587,17 +600,22 @@ def fshaper(layout, cells):
         [strip(devices, "n", [("dummy", 1), ("Xin_m", 0.5), ("Xin_p", 0.5), ("dummy", 1)]),
          (mim, (size["Xcf"]["w"], "inm", "fsout", "down", "up"))],
         [strip(devices, "n", [("dummy", 1), ("Xin_p", 0.5), ("Xin_m", 0.5), ("dummy", 1)]),
+         strip(devices, "n", [("dummy", 1)] + [(f"Xblr/{name}", 1) for name in sense] + [("dummy", 1)]),
          strip(devices, "n", [("dummy", 1), ("Xtail", 1)]), strip(devices, "n", [("Xbn", 1), ("Xbp_snk", 1)]),
-         strip(devices, "n", [("Xcp_snk", 1)])],
+         strip(devices, "n", [("Xcp_snk", 1)]),
+         strip(devices, "n", [("Xblr/Xbn", 1), ("Xblr/Xtail1", 1), ("Xblr/Xtail2", 1), ("Xblr/Xsink1", 1), ("Xblr/Xsink2", 1)],
+               below=["blr_bn"])],
         [strip(devices, "p", [("Xpc2", 1)], lvt=True), strip(devices, "p", [("Xpc1", 1)], lvt=True),
          strip(devices, "p", [("dummy", 1), ("Xfold1", 2 / 6), ("Xfold2", 4 / 6), ("Xfold1", 4 / 6), ("Xfold2", 2 / 6), ("Xbp", 1)]),
          strip(devices, "p", [("Xib", 1), ("Xbn_src", 1)], lvt=True), strip(devices, "p", [("Xcn_src", 1)], lvt=True),
-         strip(devices, "p", [("Xcp", 1)], lvt=True)],
+         strip(devices, "p", [("Xcp", 1)], lvt=True),
+         strip(devices, "p", [("Xblr/Xrd", 1), ("Xblr/Xsm1", 1), ("Xblr/Xsm2", 1), ("Xblr/Xsd", 1)], lvt=True,
+               below=["blr_a", "blr_s", "blr_r"])],
         [(mim, (size["Xcl"]["w"], "fsout", "vss", "down", "up")),
          strip(devices, "n", [("Xnc2", 1)]), strip(devices, "n", [("Xnc1", 1)]),
          strip(devices, "n", [("Xm1", 0.5), ("Xm2", 1), ("Xm1", 0.5)]), strip(devices, "n", [("Xcn", 1)])],
     ]
-    return assemble(layout, "fshaper", rows, ["vdd", "vss", "ifast", "fsout", "vbl", "ib"])
+    return assemble(layout, "fshaper", rows, ["vdd", "vss", "ifast", "fsout", "vbl", "ib"], local=["fsout"])
 
 
 def finger_shape(device):

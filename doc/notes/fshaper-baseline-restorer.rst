@@ -1,18 +1,13 @@
 Fast shaper: baseline restorer
 ==============================
 
-This restorer is the fourth attempt at recovery after 100 p.e. It was built
-and run in scratch decks and is not in ip/fshaper.spice yet: its 31 devices
-are not drawn, and with the drawn fast shaper it leaves 0.13 ns of the 15 ns
-peaking limit at ss_hot before its own wiring is extracted. fast_recovery
-stays open until it is drawn and run on the extracted core.
-
 After 100 p.e. the clamped overload leaves about 0.2 pC on C_c, which drains
 through R_X and R_in in 300 ns and holds fsout 14 to 17 mV above its baseline
-200 ns later. The restorer empties C_c instead. While fsout sits more than
-about 7 mV above vblf, the side opposite to the signal, it sinks a current from
-X and sources the same current into m. That current flows around C_c alone,
-so it moves the charge without passing R_in and R_f, and a pulse that comes
+200 ns later, so 0.33 p.e. is lost. The restorer (fs_restorer in
+ip/fshaper.spice) empties C_c instead. While fsout sits more than about 7 mV
+above vblf, the side opposite to the signal, it sinks a current from X and
+sources the same current into m. That current flows around C_c alone, so it
+moves the charge without passing R_in and R_f, and a pulse that comes
 afterwards rides on a restored baseline.
 
 A restorer that only pushes current into m or into the virtual ground holds
@@ -26,13 +21,18 @@ Circuit
 An NMOS pair of unit devices (1 x 0.5 um) compares fsout with vblf, seven
 units on fsout against eight on vblf. The sense current, doubled by a PMOS
 mirror, is set against the whole tail current sunk from node r, and only the
-excess flows in the output diode. The output diode drives an NMOS that sinks
-four times the excess from X, and an equal NMOS whose current a regular-Vt
-PMOS mirror pushes into m. At rest r sits near vss and every output is cut
-off. The bias is a 2 uA copy of the standing source on gx.
+excess flows in the output diode (0.5 x 0.5 um). The output diode drives an
+NMOS that sinks eight times the excess from X, and an equal NMOS whose current
+a regular-Vt PMOS mirror pushes into m. At rest r sits near vss and every
+output is cut off. The bias is a 2 uA copy of the standing source on gx.
+
+With the restorer in place the overload clamp on X is 40 um wide instead of
+80 um. The narrower clamp lets a little more charge onto C_c, which the
+restorer returns, and it gives back 0.06 ns of peaking time at ss_hot.
 
 ==========================  ==========  ==========
-figure (restorer alone)     tt          worst
+figure (restorer alone,     tt          worst
+outputs four times)
 ==========================  ==========  ==========
 onset, 100 nA into m        7.5 mV      8.7 mV (ss_hot)
 slope past 1 uA             0.15 mS     0.14 mS (ff_cold)
@@ -41,64 +41,88 @@ current into m at rest      0.08 nA     0.8 nA (ss_hot)
 supply current              10.8 uA
 ==========================  ==========  ==========
 
-The onset spreads with a sigma of 4.3 mV over 30 mismatch seeds at tt (DC
-sweep of the restorer alone), mostly from the pair, since larger mirrors did
-not lower it. Where a channel's onset falls below its own baseline, the
-restorer holds fsout at vblf plus the onset, a few mV low.
+These figures come from a DC sweep of the restorer alone with outputs of four
+times the excess. The outputs of eight times double the slope and the largest
+current. The onset spreads with a sigma of 4.3 mV over 30 mismatch seeds at tt,
+mostly from the pair, since larger mirrors did not lower it. Where a channel's
+onset falls below its own baseline, the restorer holds fsout at vblf plus the
+onset, a few mV low.
+
+Layout
+------
+
+The restorer is drawn in the fshaper cell of layout/core.py. Its outputs sit
+at the left of the clamp row, under the ends of R_X and R_in, so that X and m
+gain only short stubs. The pair sits in the second input-pair row with its
+sense units first, under C_f's fsout pin, so that one gate bar and a short
+stub load fsout. Its PMOS mirror ends the folding row and its bias strip ends
+the sink row. The drains of the diode-connected devices leave on the gate side
+of their strips (the below option of strip()), so that those nets stay in one
+channel and need no spine. fsout reaches its spine from the lower half of a
+channel only, where a jumper joins both halves (the local option of
+assemble()); otherwise every half-track of fsout ran back to the spine.
+
+The first placement (pair interleaved in pairs, in the first input-pair row)
+added 15 fF to fsout and cost 0.35 ns of peaking time on the block bench at
+ss_hot. The restorer's devices alone cost 0.14 ns there, almost all of it the
+pair's gate load on fsout. The block's DRC is clean in both decks and LVS
+matches (signoff/fshaper.toml).
 
 Results
 -------
 
-Chain bench, 100 p.e. and then 0.33 p.e. 200 ns later at code 0, fast shaper
-as schematic (comparator extracted, preamp schematic):
+All figures are on the extracted core (preamp, fast shaper with the restorer,
+comparator).
 
-=========  ======================  ======================  ================
-corner     fsout at 190 ns         0.33 p.e. past vth      lowest fsout,
-           without / with          without / with          code 15, with
-=========  ======================  ======================  ================
-tt         +15.7 / +6.1 mV         +7.5 / +16.4 mV         -9.2 mV
-ss_cold    +17.0 / +6.9 mV         +4.0 / +13.8 mV         -2.5 mV
-ss_hot     +14.4 / +6.4 mV         +6.4 / +14.2 mV         -3.5 mV
-ff_cold    +15.8 / +5.3 mV         +9.9 / +19.4 mV         -6.2 mV
-=========  ======================  ======================  ================
+Chain bench, 0.33 p.e. 200 ns after 100 p.e. The margin past the threshold is
+read from the bench's fsout waveform, beside the 0.33 p.e. pulse of the same
+run at rest:
 
-Without the restorer the 0.33 p.e. pulse did not fire at any corner (it
-needs about 10 mV past vth). With it, recovered is 1 at all four corners, and
-the lowest fsout after 100 p.e. at code 15 stays at least 13 mV inside the
-threshold (-20.2 to -25.2 mV). The same run with the drawn fast shaper
-(extracted) and the restorer added to it as schematic gives recovered = 1 at
-all four corners, 0.33 p.e. 11.1 mV past vth at ss_cold and ss_hot, 12.7 mV at
-tt and 16.1 mV at ff_cold. The restorer's own wiring was not extracted.
+=========  =========  =========================  =========================
+corner     recovered  code 0, after 100 p.e.     code 0, at rest
+=========  =========  =========================  =========================
+tt         1          21.7 mV past vth           19.1 mV past vth
+ss_cold    1          16.7 mV                    17.2 mV
+ss_hot     1          14.6 mV                    17.6 mV
+ff_cold    1          21.5 mV                    20.7 mV
+=========  =========  =========================  =========================
 
-Cost on the other rows, without and with the restorer:
+The chain counts no missed, extra or false trigger at any of the four corners.
 
-========================  =====================  =====================
-figure                    tt                     worst corner
-========================  =====================  =====================
-fast_tp tp_ns, schematic  10.91 / 10.99          13.41 / 13.56 ss_hot
-fast_tp tp_ns, drawn      11.91 / 11.99          14.71 / 14.87 ss_hot
-A_1pe, drawn              119.1 / 118.4 mV       107.2 / 106.6 ss_hot
-undershoot_pct            6.46 / 6.69            6.76 / 6.91 ff_cold
-fast_noise noise_pe       0.01305 / 0.01309      0.01426 / 0.01431
-stab_fast pm_deg          75.5 / 75.9            72.1 / 72.6 ff_cold
-power p_mw                1.328 / 1.347
-thr_spread thr_pe         0.0186 / 0.0208        tt only, 30 samples
-========================  =====================  =====================
+Peaking time and amplitude of 1 p.e.:
 
-The trigger bench fires and stays quiet at all four corners, and the chain's
-errors are unchanged. For thr_spread the unconnected restorer was left in the
-netlist, so that both runs draw the same mismatch for every other device; two
-samples of 30 had the restorer on at rest, with fsout held 3.8 and 1.7 mV low,
-and they make most of the difference. A gain-code load drives fsout about
-330 mV high, and the restorer answers it too: 200 ns after the load fsout is
-73 mV low instead of 31 mV (fast_tp bench, tt), and at ss_cold the chain
-counts two load triggers instead of one. stab_fast needs the restorer in its copy of the network
-(benches/stab_fast.sp), where it is off at the operating point.
+=====================================  ===================  ===================
+figure                                 tt                   ss_hot
+=====================================  ===================  ===================
+fshaper_tp tp_ns, without / with       8.10 / 8.24          9.80 / 9.95
+fshaper_tp amp_mv, without / with      122.9 / 122.8        114.9 / 115.0
+fast_tp tp_ns (code 15)                12.03                14.93
+fast_tp tp0_ns (code 0)                11.69                14.35
+fast_tp amplitude0_mv                  116.0                105.5
+fast_tp undershoot_pct                 5.72                 6.03
+=====================================  ===================  ===================
+
+The trigger bench fires and stays quiet at both levels at tt.
+
+In the chain bench at tt and ss_hot the slow gain of code 1 reads that of
+code 0 (code1_err_pct 11.0 and 11.1). The load of code 1 kicks fsout 76 mV
+down, so trig rises at 17.190 us and falls at 17.199 us, 1 ns before the
+gain_clk edge that ends chctl's load at 17.200 us. The outcome of that race
+does not follow the fast shaper: the same tt deck stopped at 21 us instead of
+38 us loaded code 1 (g0 high from 17.185 us), and a scratch run with the clamp
+at 80 um loaded it at tt but left hit clear after 10 p.e. at code 15, with trig
+edges within 1 ns of this run's. The race lies between trig and chctl's load
+and blanking, as at ff_cold (doc/notes/chctl-ff-cold-hits.rst).
+
+Not run: thr_spread, fast_noise, stab_fast, power and the crossings
+configuration with the restorer drawn. The restorer's copy in
+benches/stab_fast.sp is missing, where it is off at the operating point and
+adds only its gate and drain capacitance.
 
 Attempts
 --------
 
-All three ran the chain at tt first.
+The first three were run in the chain at tt.
 
 1. Low-Vt output mirrors, with the output node held at vdd when off: offset
    6.3 mV at 190 ns and recovered, but the mirror into m leaked 7 nA at rest,
@@ -112,67 +136,8 @@ All three ran the chain at tt first.
 3. Unit devices as above. A larger pair (12 um2 on fsout) behind a 200 kOhm
    resistor recovered 40 ns late from the overload, and with 50 kOhm it cost
    0.23 ns of peaking time at tt, so the small pair sits on fsout directly.
-
-Not run: thr_spread with the drawn core, startup, powerup, crosstalk and the
-crossings configuration.
-
-The subcircuit as run, with its instance in fshaper:
-
-.. code-block:: spice
-
-   * baseline restorer
-   * After an overload fsout stays above vblf while C_c gives back its charge
-   * through R_X and R_in (300 ns). Once fsout is more than about 7 mV above vblf,
-   * the side opposite to the signal, the restorer pulls a current out of X and
-   * pushes the same current into m. That current circulates through C_c alone,
-   * so it empties C_c without passing R_in, and a pulse that follows rides on a
-   * restored baseline. At rest r sits near vss and every output is cut off.
-   .subckt fs_restorer vdd vss fsout ref x m gx
-   * bias unit: a 2 uA copy of the standing source, as Xcsrc
-   Xbsrc bn gx vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-   * l = 4 units for matching between the tail and the sink on r
-   Xbn bn bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-   * 4 uA tail, two units
-   Xtail1 tail bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-   Xtail2 tail bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-   * the whole tail current sunk from r, two units
-   Xsink1 r bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-   Xsink2 r bn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-   * pair of 1 x 0.5 units, seven on fsout and eight on vblf: the sense side
-   * takes half the tail only about 7 mV above vblf. Small units keep the gate
-   * load on fsout at 3.5 um2 (peaking time +0.15 ns at ss_hot).
-   Xsense1 s fsout tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-   Xsense2 s fsout tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-   Xsense3 s fsout tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-   Xsense4 s fsout tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-   Xsense5 s fsout tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-   Xsense6 s fsout tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-   Xsense7 s fsout tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-   Xref1 a ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-   Xref2 a ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-   Xref3 a ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-   Xref4 a ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-   Xref5 a ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-   Xref6 a ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-   Xref7 a ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-   Xref8 a ref tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-   * loads the reference side as Xsd loads the sense side, so that both drains sit alike
-   Xrd a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-   * sense current doubled into r; l = 4 for matching, low Vt for headroom at 1.62 V
-   Xsd s s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-   Xsm1 r s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-   Xsm2 r s vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-   * output diode takes what the doubled sense current has over the sink
-   Xout r r vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-   * four times that out of X; small, X carries the shaping capacitance
-   Xnx x r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-   * and the same into m. Regular Vt: a low-Vt mirror leaked 7 nA into m at rest
-   * and moved fsout 0.3 mV. Small: an 8 um PMOS on m cost 0.6% of A_1pe.
-   Xnp p r vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-   Xpd p p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-   Xpm m p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-   .ends fs_restorer
-
-
-   * return of the overload charge on C_c
-   Xblr vdd vss fsout vblf ifast m gx fs_restorer
+4. Drawn, outputs four times the excess, clamp at 80 um: recovered at tt, but
+   at ss_cold fsout was still 16.6 mV high 10 ns before the 0.33 p.e. pulse,
+   which went only 0.2 mV past the threshold. fast_tp read 14.99 ns at ss_hot.
+   Outputs of eight times the excess took the margin at ss_cold to 10 mV in a
+   scratch chain run, and the clamp at 40 um brought fast_tp to 14.93 ns.
