@@ -11,19 +11,46 @@
 
 .subckt bias_core vdd vss vn vp vbl_f vbl_s
 
-* beta multiplier, 5 uA a branch
+* beta multiplier, 20 uA a branch
+* Every device of the 5 uA core is repeated four times, so vn and vp keep their
+* levels. The 45 pF of tap gates on vn took the 5 uA core 5 us (tt) to 8 us
+* (ss_cold) to settle after a supply ramp.
 * pfet_01v8_lvt: the standard pfet needs 1.2 V at this density, too much at 1.62 V
-XP1 vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XP2 vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP1a vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP1b vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP1c vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP1d vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP2a vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP2b vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP2c vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XP2d vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * M1 at 0.6 uA/sq: moderate inversion, L = 2 for low lambda
-XN1 vn vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* K = 4 as four repeated units
-XN2a vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XN2b vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XN2c vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XN2d vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* sets 5 uA: dVgs of the 4:1 pair over R
-XRS vs vss vss sky130_fd_pr__res_high_po w=1 l={bias_rs_l}
+XN1a vn vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN1b vn vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN1c vn vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN1d vn vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* K = 4 as repeated units
+XN2_0 vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2_1 vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2_2 vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2_3 vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2_4 vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2_5 vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2_6 vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2_7 vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2_8 vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2_9 vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2_10 vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2_11 vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2_12 vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2_13 vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2_14 vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XN2_15 vp vn vs vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* sets the current: dVgs of the 4:1 pair over R
+XRSa vs vss vss sky130_fd_pr__res_high_po w=1 l={bias_rs_l}
+XRSb vs vss vss sky130_fd_pr__res_high_po w=1 l={bias_rs_l}
+XRSc vs vss vss sky130_fd_pr__res_high_po w=1 l={bias_rs_l}
+XRSd vs vss vss sky130_fd_pr__res_high_po w=1 l={bias_rs_l}
 
 * baseline stack, 10 uA
 XPF1 rf vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -37,11 +64,50 @@ XRD1 rf tf vss sky130_fd_pr__res_high_po w=0.69 l={bias_rd1_l}
 XRD2 tf ts vss sky130_fd_pr__res_high_po w=0.69 l={bias_rd2_l}
 XRD3 ts vss vss sky130_fd_pr__res_high_po w=0.69 l={bias_rd3_l}
 
+* vbl_f stack, a copy of the baseline stack for vbl_f alone
+* After a supply ramp vbl_s charges its 64 pF through the main divider and
+* holds tf low for 20 us. The copy carries only the filter into the follower.
+XPF1c rfc vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPF2c rfc vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRFc rfc dfc vss sky130_fd_pr__res_high_po w=1 l={bias_rf_l}
+XDFc dfc dfc dgc vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XDGc dgc dgc vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRD1c rfc tfc vss sky130_fd_pr__res_high_po w=0.69 l={bias_rd1_l}
+XRD2c tfc tsc vss sky130_fd_pr__res_high_po w=0.69 l={bias_rd2_l}
+XRD3c tsc vss vss sky130_fd_pr__res_high_po w=0.69 l={bias_rd3_l}
+
 * filters: poles near 1 MHz, far below the 30 MHz shaping band
-XRFF tf vbl_f vss sky130_fd_pr__res_high_po w=0.69 l=80
-XCF vbl_f vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XRFF tfc tfo vss sky130_fd_pr__res_high_po w=0.69 l=80
+XCF tfo vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRSF ts vbl_s vss sky130_fd_pr__res_high_po w=0.69 l=80
 XCS vbl_s vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* vbl_f follower
+* 32 channels hang 109 pF on vbl_f while their filters are bypassed after a
+* supply ramp; 80 uA charges it in under 2 us. Its offset moves vth and the
+* baselines together.
+XBT1 bt vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBT2 bt vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBT3 bt vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBT4 bt vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBT5 bt vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBT6 bt vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBT7 bt vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBT8 bt vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBT9 bt vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBT10 bt vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBT11 bt vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBT12 bt vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBT13 bt vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBT14 bt vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBT15 bt vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBT16 bt vn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBI1 bd tfo bt vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBI2 vbl_f vbl_f bt vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBL1 bd bd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XBL2 vbl_f bd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* 5 pF holds its noise band near 25 MHz
+XCO vbl_f vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * wire loads, estimated
 Cwvn vn vss 20f

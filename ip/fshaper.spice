@@ -127,6 +127,20 @@ Xota vdd vss vblf inm fsout ib vcp fs_ota
 Xrvf vbl vblf vss sky130_fd_pr__res_high_po w=0.35 l=502
 Xcvf vss vblf vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
+* power-up bypass of the filters
+* After a supply ramp vblf needs 12 us through its filter to come within 1 mV
+* of vbl, and gx's filter moves X for as long, which C_c passes to fsout.
+* Xpsw and Xpsg short both resistors until pu, charged from 0 by a small copy
+* of ib, rises to about vblf - |Vtp|. They turn off over microseconds, so their
+* charge flows back to vbl and vcp and the filtered nodes keep their value.
+* Wide and short: the bodies sit at vdd, up to 0.8 V above the sources.
+Xpsw vblf pu vbl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xpsg gx pu vcp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* about 0.1 uA once the tap conducts; off while ib floats near vdd
+Xpt pu ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.8 pF: pu passes 0.3 V about 4.5 us after the ramp at tt, 7 us at ss_cold
+Xcpu pu vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
 * X node
 * 45k: 8 uA rest current puts X near 0.37 V, 0.85 V to rise
 Xrx ifast vss vss sky130_fd_pr__res_high_po w={fs_r_w} l={fs_rx_l}

@@ -587,7 +587,10 @@ def fshaper(layout, cells):
     # restorer pair under C_f's fsout pin, the sense units first, so that one short gate bar loads fsout
     sense = [f"Xsense{n}" for n in range(1, 8)] + [f"Xref{n}" for n in range(1, 9)]
     rows = [
-        [strip(devices, "p", [("Xcflt", 1)], lvt=True), strip(devices, "n", [("Xcvf", 1)])],
+        [strip(devices, "p", [("Xcflt", 1)], lvt=True), strip(devices, "n", [("Xcvf", 1)]),
+         strip(devices, "p", [("Xpsw", 1)], lvt=True), strip(devices, "p", [("Xpsg", 1)], lvt=True),
+         strip(devices, "p", [("Xpt", 1)], lvt=True, below=["pu"]),
+         (mim, (size["Xcpu"]["w"], "pu", "vss", "down", "up"))],
         [strip(devices, "n", [("Xblr/Xout", 1)]),
          strip(devices, "n", [("Xblr/Xnx", 1), ("Xblr/Xnp", 1)], below=["blr_p"]),
          strip(devices, "p", [("Xblr/Xpm", 1), ("Xblr/Xpd", 1)], below=["blr_p"]),

@@ -75,7 +75,7 @@ def settle_time(t, v, final, keep=None):
 
 
 def at_rest(t, current):
-    """Samples of fsout away from every pulse: from LEAD before a peak to REST_AFTER after it is excluded."""
+    """Samples away from every pulse: from LEAD before a peak to REST_AFTER after it is excluded."""
     t = np.asarray(t, float)
     keep = np.ones(len(t), bool)
     for peak in pulse_peaks(t, current, INPUT_LEVEL):
@@ -87,10 +87,13 @@ def ready(waves, vth_final, fsout_final, vdd):
     """Figures in us: the trigger's, the threshold's, the baseline's time, and the latest of them."""
     t = waves["time"]
     current = waves["i(vpmt)"]
+    rest = at_rest(t, current)
+    # vth is judged at rest as well: while the comparator fires, its input kicks
+    # vth by a few mV for some 30 ns through the threshold source's 10 kOhm
     figures = {
         "t_fire_us": fire_time(t, waves["v(trig)"], current, vdd),
-        "t_vth_us": settle_time(t, waves["v(vth)"], vth_final),
-        "t_baseline_us": settle_time(t, waves["v(xdut.fsout)"], fsout_final, at_rest(t, current)),
+        "t_vth_us": settle_time(t, waves["v(vth)"], vth_final, rest),
+        "t_baseline_us": settle_time(t, waves["v(xdut.fsout)"], fsout_final, rest),
     }
     figures = {name: value * 1e6 for name, value in figures.items()}
     figures["t_ready_us"] = max(figures.values())

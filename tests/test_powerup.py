@@ -61,6 +61,18 @@ def test_ready_known_answer():
     assert figures["t_ready_us"] == figures["t_baseline_us"]
 
 
+def test_ready_ignores_the_kick_of_a_firing_comparator_on_vth():
+    # vth settled at 4.107 us, then kicked 3 mV during each pulse; a drift at rest still counts
+    edges = [peak + 15e-9 for peak in PEAKS]
+    vth = settling(T, 0.98, 1e-6, 0.5, 0.5e-6)
+    for peak in PEAKS:
+        vth = vth + np.where((T > peak + 5e-9) & (T < peak + 40e-9), 3e-3, 0.0)
+    fsout = settling(T, 1.0, 1e-6, 0.5, 0.5e-6)
+    assert run(T, PEAKS, edges, vth, fsout)["t_vth_us"] == pytest.approx(4.107, abs=0.01)
+    drift = vth + np.where((T > 10.1e-6) & (T < 10.3e-6), 2e-3, 0.0)
+    assert run(T, PEAKS, edges, drift, fsout)["t_vth_us"] == pytest.approx(10.3, abs=0.01)
+
+
 @pytest.mark.parametrize("vth_tau, fs_tau, latest", [(2e-6, 0.5e-6, "t_vth_us"), (0.5e-6, 2e-6, "t_baseline_us")])
 def test_ready_takes_the_latest_in_either_order(vth_tau, fs_tau, latest):
     edges = [peak + 15e-9 for peak in PEAKS]

@@ -1,71 +1,89 @@
-Bias: baselines under 32 channels settle in tens of microseconds
-===============================================================
+Bias and fast shaper: ready 10 us after a supply ramp
+=====================================================
 
 Every channel returns vbl_f through its own reference filter in the fast
-shaper (500 kOhm into a 3.4 pF gate capacitor) and vbl_s through the slow
-shaper's (19 kOhm into 2 pF). A chip of 32 channels therefore hangs about
-109 pF on vbl_f behind 15.6 kOhm, and 64 pF on vbl_s. The bias drives vbl_f
-from a divider tap (about 46 kOhm) through its own 37 kOhm filter resistor, so
-after a supply ramp the baseline settles with a time constant near
-(83 k + 15.6 k) x 109 pF, about 11 us (12 us read from the run below). The
-threshold follows vbl_f, and fsout follows it once more through the
-channel's own filter, so the comparator sees vth lead fsout by tens of
-millivolts for many microseconds and trig is held high.
+shaper (500 kOhm into a 3.4 pF gate capacitor), so a chip of 32 channels hangs
+about 109 pF on vbl_f. The threshold follows vbl_f, and fsout follows it once
+more through the channel's filter, so the comparator is ready only when both
+have settled. Four parts bring that under 10 us.
 
-Figures from the powerup deck lengthened to 60 us (60 pulses), tt:
+========================  =====================================================
+part                      what it does
+========================  =====================================================
+bias core                 every device of the beta multiplier repeated four
+                          times (20 uA a branch), so vn and vp keep their levels
+                          but the 45 pF of tap gates on vn settle in 2 to 3 us
+vbl_f stack               a copy of the baseline stack that carries vbl_f alone,
+                          filtered as before (37 kOhm, 1.8 pF)
+vbl_f follower            an 80 uA follower between that filter and vbl_f, with
+                          5 pF on its output
+fast-shaper bypass        Xpsw across the 500 kOhm of vblf and Xpsg across the
+                          500 kOhm of gx, both turned off by pu, a 0.8 pF
+                          capacitor charged by a 0.1 uA copy of ib
+========================  =====================================================
 
-=============================  ========
-quantity                       tt
-=============================  ========
-trig clean from                18.5 us
-vth at 20 us (final 0.978 V)   0.846 V
-vth at 60 us                   0.973 V
-fsout at rest at 60 us         4.8 mV from final
-=============================  ========
+No port changed. The bypass of each channel keeps its own time: pu starts to
+rise once the tap draws current from ib, and the switches turn off over some
+microseconds as pu comes within a PMOS threshold of vblf, so their channel
+charge flows back to vbl and vcp rather than into the filtered nodes. At rest
+pu sits at vdd and both switches are off with no voltage across them. A supply
+that drops leaves pu discharged only to about one diode drop through Xpt's
+drain junction, so a quick restart would get a shorter bypass (not simulated).
 
-The 14 us powerup bench ends before the trigger works at every corner (final
-vth near 0.978 V):
+The follower's offset moves vth and the baselines together, so it does not
+move the threshold against fsout. The core's current rises from 5 to 20 uA a
+branch, and the follower and the copy of the stack draw 90 uA more, once for
+the chip.
 
-=========  ==============  ==============================
-corner     vth at 13.9 us  trig over half supply, to 14 us
-=========  ==============  ==============================
-tt         0.758 V         from 3.7 us
-ss_cold    0.704 V         from 1.9 us
-ss_hot     0.703 V         from 3.2 us
-ff_cold    0.811 V         from 6.7 us
-=========  ==============  ==============================
+Results
+-------
 
-The supply ramp's own part is short: vn reaches 1 mV of its final value about
-5 us after the start at tt (the 320 tap gates on vn are about 45 pF).
+Powerup bench (1 us ramp, bias, one measured channel at code 0 and 31 channel
+loads, drawn core extracted):
 
-The channel's filter sets a floor that a bias which merely holds vbl_f at its
-value cannot remove. With
-vbl_f driven by an ideal step to its final value at 1 us (a deck outside the
-project's benches, one channel), fsout at rest came within 1 mV of its final
-value at 10.9 us at tt and 11.6 us at ss_cold (time constant 1.6 and 1.75 us).
-The powerup_ready row (10 us) cannot be met while that filter stays at
-500 kOhm and 3.4 pF without a fast-charge path inside the fast shaper itself.
+=======  =========  ========  =============  ==========
+corner   t_fire_us  t_vth_us  t_baseline_us  t_ready_us
+=======  =========  ========  =============  ==========
+tt       0.50       4.00      4.34           4.34
+ss_cold  5.51       5.10      8.01           8.01
+ss_hot   4.51       5.01      6.00           6.00
+ff_cold  3.51       3.32      4.02           4.02
+=======  =========  ========  =============  ==========
 
-Attempt: replica stack during power-up
---------------------------------------
+No step shows at the release. Averaged over each microsecond at rest, fsout
+stays within 0.11 mV of its value at the end of the run (14 us) from 5 us on at
+tt. At ss_cold the switches open while vblf is still 3 mV low, and that rest
+decays through the filter (2.8 mV low at 6 us, 0.8 mV at 8 us, 0.1 mV at
+10 us). From t_ready on, fsout at rest stays within 0.34 mV of its last value
+at ss_hot and 0.22 mV at ff_cold, and vth within 0.2 mV at every corner.
 
-A replica of the baseline stack at eight times its current (its PMOS gates
-taken from vp through a transmission gate) drove vbl_f and vbl_s through
-transmission gates until a timer (0.07 uA from the core into 1.8 pF and an
-inverter) ran out. Run in the powerup bench for 20 us, not yet in ip/bias.spice:
+The bench's threshold settles within 1 mV but is kicked by up to 3.3 mV for
+some 30 ns whenever the comparator fires, through the 10 kOhm of the bench's
+threshold source, while vbl_f stays within 0.01 mV (scratch copy of the bench
+at tt). meas/powerup.py therefore judges vth at rest, as it does fsout. Judged
+at every sample, vth would settle only after the last pulse of any run.
 
-=========================  ========  =========
-quantity                   tt        ss_cold
-=========================  ========  =========
-trig clean from            9.5 us    14.5 us
-timer ran out              18.7 us   after 20 us
-fsout at rest at 20 us     1.6 mV    6.8 mV from final
-=========================  ========  =========
+Attempts
+--------
 
-It halves the time to a clean trigger but does not reach the limit. The
-channels' charging current (about 2 uA each, 64 uA in all) sags the replica's
-tap by 0.37 V through its 5.8 kOhm, so vbl_f still settles with about 2.3 us
-rather than the channel's 1.7 us. At ss_cold vn itself needs about 8 us. The
-release left a 1.3 mV step on vth at tt, the replica's offset from the main
-divider, which then decays with the slow 12 us path. The change was left out
-of the bias.
+1. A timed eight-times copy of the baseline stack driving vbl_f and vbl_s
+   through transmission gates (powerup bench lengthened to 20 us): trig clean
+   from 9.5 us at tt and 14.5 us at ss_cold, and a 1.3 mV step on vth at the
+   release, the copy's offset from the main divider. The channels' charging
+   current (64 uA) sagged the copy's tap through its 5.8 kOhm, and at ss_cold
+   vn alone needed about 8 us.
+2. The follower fed from the main divider's tf: vbl_f was still 45 mV low at
+   10 us at ss_cold (a deck of the bias and 32 channels' taps and filters),
+   because vbl_s charges its 64 pF through the same divider and holds tf low
+   for 20 us. Hence the separate copy of the stack.
+3. Only vblf bypassed, by a 1 x 1 um switch and a 0.5 pF timer (scratch copy
+   of the powerup bench, tt): vth settled by 4 us, but vblf lagged vbl_f by
+   33 mV at 4 us, because the switch's body effect left it barely on.
+4. Only vblf bypassed, by the 4 um switch and the 0.8 pF timer (powerup bench):
+   fsout came within 1 mV of its final value at 8.45 us at tt and 9.00 us at
+   ss_cold, 10 mV low at 4 us while vth had settled. The gx filter, which sets
+   X, moved X for microseconds and C_c passed that to fsout, so gx got its own
+   switch.
+
+Not run: the startup bench (1.1 ms ramp), and the chain at ss_cold, ss_hot
+and ff_cold with the follower and the switches in place.
