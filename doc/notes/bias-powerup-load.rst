@@ -33,7 +33,9 @@ drain junction, so a quick restart would get a shorter bypass (not simulated).
 The follower's offset moves vth and the baselines together, so it does not
 move the threshold against fsout. The core's current rises from 5 to 20 uA a
 branch, and the follower and the copy of the stack draw 90 uA more, once for
-the chip.
+the chip. The power bench, which carries the whole bias for one channel, reads
+1.557 mW at tt. The crosstalk bench at tt reads a kick of 0.03 mV on vbl_f
+(b_shift_mv 4.39, no trigger in channel b).
 
 Results
 -------
@@ -85,5 +87,7 @@ Attempts
    X, moved X for microseconds and C_c passed that to fsout, so gx got its own
    switch.
 
-Not run: the startup bench (1.1 ms ramp), and the chain at ss_cold, ss_hot
-and ff_cold with the follower and the switches in place.
+The startup bench reads i_ratio = 1 at tt and ff_cold (vbl_f 0.999 V and
+1.009 V), and the chain bench recovers at all four corners with the follower
+and the switches in place. Not run: the startup bench at ss_cold and ss_hot,
+and fast_noise with the follower.

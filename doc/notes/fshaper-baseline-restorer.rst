@@ -112,12 +112,17 @@ does not follow the fast shaper: the same tt deck stopped at 21 us instead of
 38 us loaded code 1 (g0 high from 17.185 us), and a scratch run with the clamp
 at 80 um loaded it at tt but left hit clear after 10 p.e. at code 15, with trig
 edges within 1 ns of this run's. The race lies between trig and chctl's load
-and blanking, as at ff_cold (doc/notes/chctl-ff-cold-hits.rst).
+and blanking, as at ff_cold (doc/notes/chctl-ff-cold-hits.rst). With the
+power-up bypass added to the fast shaper and the follower on vbl_f
+(doc/notes/bias-powerup-load.rst), the chain recovered at all four corners and
+loaded code 1 at tt, ss_cold and ss_hot (code1_err_pct 0.122, 0.121 and 0.13),
+fshaper_tp read 8.25 and 9.96 ns at tt and ss_hot, and fast_tp 14.94 ns at
+ss_hot.
 
-Not run: thr_spread, fast_noise, stab_fast, power and the crossings
-configuration with the restorer drawn. The restorer's copy in
-benches/stab_fast.sp is missing, where it is off at the operating point and
-adds only its gate and drain capacitance.
+Not run with the restorer drawn: thr_spread, fast_noise, stab_fast and the
+crossings configuration. benches/stab_fast.sp rebuilds the network around the
+OTA without the restorer, which is off at the operating point and adds only
+its gate and drain capacitance there.
 
 Attempts
 --------
