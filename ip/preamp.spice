@@ -14,7 +14,7 @@
 
 .param pre_cell_w=9.4 pre_cell_l=0.75
 .param pre_fcas_w=6 pre_fcas_l=1
-.param pre_scas_w=28 pre_scas_l=0.35 pre_rep_w=40
+.param pre_scas_w=140 pre_scas_l=0.35 pre_rep_w=350
 .param pre_sink_w=5 pre_sink_l=4
 .param pre_cg_w=60 pre_cg_nf=4 pre_cg_l=0.15
 .param pre_reg_w=20 pre_reg_l=0.5
@@ -24,6 +24,7 @@
 .param pre_scb_w=1 pre_scb_l=1.5
 .param pre_trk_w=40 pre_trk_l=0.3
 .param pre_cdec_w=30 pre_cdec_l=30
+.param pre_ff_w=144 pre_ffc_w=44
 
 * regulation amplifier
 .subckt preamp_reg vdd vss in cg_gate bias
@@ -102,8 +103,8 @@ X2 vdd gate x pin_gate dump_gate out dump preamp_fast_cell8
 * slow cell: mirror device, tracking cascode, pin and dump switches
 .subckt preamp_slow_cell vdd vss gate x casc_gate on off out dump
 XM x gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w={pre_cell_w} l={pre_cell_l} ad={0.29*pre_cell_w} as={0.29*pre_cell_w} pd={2*(pre_cell_w+0.29)} ps={2*(pre_cell_w+0.29)}
-* 80 squares in a well tied to x: 0.58 V at 156 uA, so the gate can sit one
-* cascode drop under the gate line even at the 100 p.e. peak
+* 400 squares in a well tied to x: the cascode drop at the 100 p.e. peak has
+* to leave the cell in saturation, which 80 squares did not at 1.62 V
 XC y casc_gate x x sky130_fd_pr__pfet_01v8_lvt w={pre_scas_w} l={pre_scas_l} nf=2 ad={0.29*pre_scas_w/2} as={0.29*pre_scas_w} pd={pre_scas_w+0.58} ps={2*pre_scas_w+1.16}
 * steering switches: 20 mV at the 156 uA peak
 XSP out on y vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -124,7 +125,7 @@ X2 vdd vss gate x casc_gate on off out dump preamp_slow_cell4
 
 * sink cell: sink device and its switch, which is also its cascode
 .subckt preamp_sink vss sink_gate casc_gate out
-* 2.5 uA, Vdsat 0.12 V: fits the islow pin at 0.25 V with the cascode
+* 3 uA, Vdsat about 0.12 V: fits the islow pin at 0.25 V with the cascode
 XS y sink_gate vss vss sky130_fd_pr__nfet_01v8 w={pre_sink_w} l={pre_sink_l} ad={0.29*pre_sink_w} as={0.29*pre_sink_w} pd={2*(pre_sink_w+0.29)} ps={2*(pre_sink_w+0.29)}
 XE out casc_gate y vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends preamp_sink
@@ -166,8 +167,10 @@ XDK sink_on inverted vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 * bias input: 2 x 5 uA units
 XPB1 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w={pre_bias_w} l={pre_bias_l} ad={0.29*pre_bias_w} as={0.29*pre_bias_w} pd={2*(pre_bias_w+0.29)} ps={2*(pre_bias_w+0.29)}
 XPB2 ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w={pre_bias_w} l={pre_bias_l} ad={0.29*pre_bias_w} as={0.29*pre_bias_w} pd={2*(pre_bias_w+0.29)} ps={2*(pre_bias_w+0.29)}
-* sink reference: two cascoded sink cells at 2.5 uA
-XPN sink_gate ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w={pre_bias_w} l={pre_bias_l} ad={0.29*pre_bias_w} as={0.29*pre_bias_w} pd={2*(pre_bias_w+0.29)} ps={2*(pre_bias_w+0.29)}
+* sink reference: two cascoded sink cells at 3 uA
+* 1.2 units: the sinks, and so I0 and every cell, run 20 % above the bias unit,
+* which buys back the gate-line pole that the feed-forward capacitor costs
+XPN sink_gate ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w={1.2*pre_bias_w} l={pre_bias_l} ad={0.29*1.2*pre_bias_w} as={0.29*1.2*pre_bias_w} pd={2*(1.2*pre_bias_w+0.29)} ps={2*(1.2*pre_bias_w+0.29)}
 XSREF vss sink_gate sink_casc sink_gate preamp_sink2
 * sink cascode bias: y of every sink near 0.16 V
 XPC sink_casc ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w={pre_bias_w} l={pre_bias_l} ad={0.29*pre_bias_w} as={0.29*pre_bias_w} pd={2*(pre_bias_w+0.29)} ps={2*(pre_bias_w+0.29)}
@@ -181,7 +184,7 @@ XSRF vss sink_gate sink_casc fast_casc preamp_sink2
 * 1.8 pF holds the line against the cascodes' gate coupling
 XCDF fast_casc vdd sky130_fd_pr__cap_mim_m3_1 w={pre_cdec_w} l={pre_cdec_l}
 
-* input sink: 32 cells, 80 uA
+* input sink: 32 cells, 96 uA
 XSIN1 vss sink_gate sink_casc in preamp_sink16
 XSIN2 vss sink_gate sink_casc in preamp_sink16
 * common gate: 400 squares, 5 mA in triode with 0.15 V across it
@@ -192,13 +195,26 @@ XIN2 vdd gate gate preamp_diode16
 
 * Slow cascode gate, one cascode drop under the gate line at every current, so
 * the slow cells see the diode's own Vsd up to the 100 p.e. peak. A 4-cell copy
-* of the signal, doubled by an NMOS mirror, pulls 8 cascode replicas under an
-* 8-cell replica diode; the copy is the class AB drive of the line.
-XTC vdd vss gate track_x slow_casc vdd vss track_mirror vss preamp_slow_cell4
+* of the signal, tripled by an NMOS mirror, pulls 8 cascode replicas under an
+* 8-cell replica diode; the copy is the class AB drive of the line. The
+* replicas are 2.5 times as wide as a bank cascode, for the replicas' larger
+* current at rest.
+* The copy's own cascode gate is at vss: on slow_casc it lagged with the line
+* it drives and the copy fell short at the edge of a large pulse.
+XTC vdd vss gate track_x vss vdd vss track_mirror vss preamp_slow_cell4
 XTN track_mirror track_mirror vss vss sky130_fd_pr__nfet_01v8 w={pre_trk_w} l={pre_trk_l} ad={0.29*pre_trk_w} as={0.29*pre_trk_w} pd={2*(pre_trk_w+0.29)} ps={2*(pre_trk_w+0.29)}
 XTS1 slow_casc track_mirror vss vss sky130_fd_pr__nfet_01v8 w={pre_trk_w} l={pre_trk_l} ad={0.29*pre_trk_w} as={0.29*pre_trk_w} pd={2*(pre_trk_w+0.29)} ps={2*(pre_trk_w+0.29)}
 XTS2 slow_casc track_mirror vss vss sky130_fd_pr__nfet_01v8 w={pre_trk_w} l={pre_trk_l} ad={0.29*pre_trk_w} as={0.29*pre_trk_w} pd={2*(pre_trk_w+0.29)} ps={2*(pre_trk_w+0.29)}
+XTS3 slow_casc track_mirror vss vss sky130_fd_pr__nfet_01v8 w={pre_trk_w} l={pre_trk_l} ad={0.29*pre_trk_w} as={0.29*pre_trk_w} pd={2*(pre_trk_w+0.29)} ps={2*(pre_trk_w+0.29)}
 XTD vdd track_gate track_gate preamp_diode8
+* 16 more replica cells whose gate follows through 0.7 MOhm: a diode at DC
+* only. At rest the copy (DIBL at its low drain) and the follower pass two to
+* three times the 8 cells' share; with a doubling mirror and the 8-cell diode
+* alone, track_gate sat 58 mV under the gate line at ff_cold and the slow
+* cells left 4.4 uA on islow at code 15, which cost the held full scale its
+* margin over the hold buffer's floor.
+XTH vdd track_hold track_gate preamp_diode16
+XTF track_gate vss track_hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTR1 vdd track_gate slow_casc slow_casc preamp_slow_casc
 XTR2 vdd track_gate slow_casc slow_casc preamp_slow_casc
 XTR3 vdd track_gate slow_casc slow_casc preamp_slow_casc
@@ -207,6 +223,19 @@ XTR5 vdd track_gate slow_casc slow_casc preamp_slow_casc
 XTR6 vdd track_gate slow_casc slow_casc preamp_slow_casc
 XTR7 vdd track_gate slow_casc slow_casc preamp_slow_casc
 XTR8 vdd track_gate slow_casc slow_casc preamp_slow_casc
+
+* Feed-forward: the follower's gate is AC-coupled to the gate line and pulls
+* slow_casc down within the edge of a large pulse, against the 23 wide
+* cascodes' gate coupling. At rest it sits one replica Vsg under slow_casc.
+* 144 um on 1.94 pF: past that, each step gained less at ss_hot than the
+* gate line's pole lost
+XFF vss ff_gate slow_casc slow_casc sky130_fd_pr__pfet_01v8 w={pre_ff_w} l=0.15 nf=4 ad={0.29*pre_ff_w/2} as={0.29*pre_ff_w*3/4} pd={pre_ff_w/2+0.87} ps={pre_ff_w*3/4+1.74}
+* at 1/8 width and 0.6 uA: the follower draws 7 uA at rest (ss_hot)
+XFR ff_bias ff_bias slow_casc slow_casc sky130_fd_pr__pfet_01v8 w={pre_ff_w/8} l=0.15 ad={0.29*pre_ff_w/8} as={0.29*pre_ff_w/8} pd={2*(pre_ff_w/8+0.29)} ps={2*(pre_ff_w/8+0.29)}
+XFS ff_bias sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
+* about 150 kOhm: the coupling's time constant is 0.1 us
+XFB ff_gate vdd ff_bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFC gate ff_gate sky130_fd_pr__cap_mim_m3_1 w={pre_ffc_w} l={pre_ffc_w}
 
 * gain bits
 XB3 vdd vss g3 fast_casc sink_casc inverted3 buffered3 fast_on3 fast_off3 sink_on3 preamp_bit

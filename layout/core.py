@@ -827,13 +827,20 @@ def preamp(layout, cells):
     bit_items = [item for cell in sorted({instance[name] for name in bits})
                  for item in strips(devices, {name for name in bits if instance[name] == cell})]
 
-    # input row: the common gate first, under the mirror; caps and resistors by kind
-    input_items = strips(devices, near_input) + strips(devices, inputs - near_input)
+    # input row: the common gate first, under the mirror, then a capacitor on the gate line beside the
+    # devices that it drives, which sort first among the rest; other caps and resistors by kind
+    input_items = strips(devices, near_input)
+    coupled = []
     for name in sorted(set(devices) - transistors):
         (first, second, *_), model, size = devices[name][:3]
-        if "mim" in model:
+        if "mim" in model and gate_line in (first, second):
+            coupled.append((mim, (size["w"], first, second, "up", "up")))
+    input_items += coupled + strips(devices, inputs - near_input)
+    for name in sorted(set(devices) - transistors):
+        (first, second, *_), model, size = devices[name][:3]
+        if "mim" in model and gate_line not in (first, second):
             input_items.append((mim, (size["w"], first, second, "up", "up")))
-        else:
+        elif "mim" not in model:
             input_items.append((resistors, (size["w"], [(size["l"], first, second, "top")])))
 
     # the fast output's devices face one channel from both sides: its pin cascodes, then its sinks
