@@ -1,16 +1,16 @@
 * preamp: regulated common-gate input, PMOS current mirror with two current-steered gain banks
 *
 * Mirror trade, tt, schematic. The regular pfet needs 1.06 V of Vsg at the
-* quiescent density, so the mirror is lvt (10.9 mV um of Vt mismatch). I0 = 80 uA
-* through a 400-square diode (32 cells) keeps the gate line at 0.44 V with 5 mA
-* at ss_cold. The cells then carry 2.5 uA in moderate inversion, gm/I = 14 /V,
-* and a 9.4/0.75 um cell (7.0 um2) has 5.3 % current and 4.2 % gm sigma. Over
-* 10 mismatch samples the code-15 ratio sigma is 0.96 % for ifast and 0.58 %
-* for islow. The 105 cells on the gate line make 2.4 pF against 1.15 mS. On the
-* drawn block the gate-line pole is 82.0 MHz at tt and 72.8 MHz at ss_hot
-* (preamp_pole bench, extracted), 1 p.e. delay about 3 ns. The preamp draws 327 uA
-* (0.59 mW) at every code. By area scaling, cells of L = 0.85 um would lower
-* the sigma by 12 % and the pole by 20 %.
+* quiescent density, so the mirror is lvt (10.9 mV um of Vt mismatch). I0 = 96 uA
+* through a 400-square diode (32 cells) keeps the gate line near 0.44 V with
+* 5 mA at ss_cold, and the cells carry 3 uA in moderate inversion. At 2.5 uA a
+* cell (gm/I = 14 /V, 9.4/0.75 um, 7.0 um2) had 5.3 % current and 4.2 % gm
+* sigma, and over 10 mismatch samples the code-15 ratio sigma was 0.96 % for
+* ifast and 0.58 % for islow. On the drawn block the gate-line pole is 82.2 MHz
+* at tt and 73.5 MHz at ss_hot (preamp_pole bench, extracted), 1 p.e. delay
+* about 3 ns. Of the 1.506 mW that the channel's power bench reads at tt, the
+* preamp draws about 0.77 mW at every code. By area scaling, cells of
+* L = 0.85 um would lower the sigma by 12 % and the pole by 20 %.
 
 .param pre_cell_w=9.4 pre_cell_l=0.75
 .param pre_fcas_w=6 pre_fcas_l=1
@@ -207,12 +207,12 @@ XTS1 slow_casc track_mirror vss vss sky130_fd_pr__nfet_01v8 w={pre_trk_w} l={pre
 XTS2 slow_casc track_mirror vss vss sky130_fd_pr__nfet_01v8 w={pre_trk_w} l={pre_trk_l} ad={0.29*pre_trk_w} as={0.29*pre_trk_w} pd={2*(pre_trk_w+0.29)} ps={2*(pre_trk_w+0.29)}
 XTS3 slow_casc track_mirror vss vss sky130_fd_pr__nfet_01v8 w={pre_trk_w} l={pre_trk_l} ad={0.29*pre_trk_w} as={0.29*pre_trk_w} pd={2*(pre_trk_w+0.29)} ps={2*(pre_trk_w+0.29)}
 XTD vdd track_gate track_gate preamp_diode8
-* 16 more replica cells whose gate follows through 0.7 MOhm: a diode at DC
-* only. At rest the copy (DIBL at its low drain) and the follower pass two to
-* three times the 8 cells' share; with a doubling mirror and the 8-cell diode
-* alone, track_gate sat 58 mV under the gate line at ff_cold and the slow
-* cells left 4.4 uA on islow at code 15, which cost the held full scale its
-* margin over the hold buffer's floor.
+* 16 more replica cells whose gate follows through 0.26 to 0.85 MOhm: a
+* diode at DC only. At rest the copy (DIBL at its low drain) and the follower
+* pass two to three times the 8 cells' share; with a doubling mirror and the
+* 8-cell diode alone, track_gate sat 58 mV under the gate line at ff_cold and
+* the slow cells left 4.4 uA on islow at code 15, which cost the held full
+* scale its margin over the hold buffer's floor.
 XTH vdd track_hold track_gate preamp_diode16
 XTF track_gate vss track_hold vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=10 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTR1 vdd track_gate slow_casc slow_casc preamp_slow_casc
@@ -230,10 +230,11 @@ XTR8 vdd track_gate slow_casc slow_casc preamp_slow_casc
 * 144 um on 1.94 pF: past that, each step gained less at ss_hot than the
 * gate line's pole lost
 XFF vss ff_gate slow_casc slow_casc sky130_fd_pr__pfet_01v8 w={pre_ff_w} l=0.15 nf=4 ad={0.29*pre_ff_w/2} as={0.29*pre_ff_w*3/4} pd={pre_ff_w/2+0.87} ps={pre_ff_w*3/4+1.74}
-* at 1/8 width and 0.6 uA: the follower draws 7 uA at rest (ss_hot)
+* at 1/8 width and 0.6 uA: the follower draws 8.6 uA at rest at ss_hot and
+* 50 uA at ff_cold, where DIBL at its 1 V drain is largest
 XFR ff_bias ff_bias slow_casc slow_casc sky130_fd_pr__pfet_01v8 w={pre_ff_w/8} l=0.15 ad={0.29*pre_ff_w/8} as={0.29*pre_ff_w/8} pd={2*(pre_ff_w/8+0.29)} ps={2*(pre_ff_w/8+0.29)}
 XFS ff_bias sink_gate vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.36 as=0.36 pd=3.08 ps=3.08
-* about 150 kOhm: the coupling's time constant is 0.1 us
+* 175 kOhm (ff_cold) to 525 kOhm (ss_hot): 0.4 to 1.1 us with the capacitor
 XFB ff_gate vdd ff_bias vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XFC gate ff_gate sky130_fd_pr__cap_mim_m3_1 w={pre_ffc_w} l={pre_ffc_w}
 
