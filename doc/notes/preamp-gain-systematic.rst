@@ -67,6 +67,14 @@ charges at 1, 0.5 and 10 p.e., tt unless said.
    the fast bank reads -1.6 % at code 8 because the output current still
    recovers from the load 1 us later.
 
+Since the slow-bank fix (doc/notes/preamp-slow-compression.rst) I0 and every
+cell run at 1.2 bias units, and the bench without mismatch reads 2.55 % at tt
+(fast 0.5 p.e.; slow 1 p.e. 2.46 %, slow 10 p.e. 1.92 %) and 7.53 % at ss_cold
+(fast; slow 1 p.e. 5.65 %, 10 p.e. 2.82 %), drawn preamp. The sinks at X and Y
+carry 3 uA at the same size and sit deeper in triode. On the schematic at
+ss_cold, I0 at one unit brings the fast error back to 5.55 %, and 6 um sinks
+at 1.2 units to 7.39 %.
+
 Open: systematic error at most 0.3 % at every locked corner is not met. The
 slow bank needs Y to rest near 0.3 V; the fast bank needs a load transient
 that has settled within the bench's 1 us wait. The code-15 ratio sigma was not
