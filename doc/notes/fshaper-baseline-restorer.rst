@@ -119,8 +119,10 @@ loaded code 1 at tt, ss_cold and ss_hot (code1_err_pct 0.122, 0.121 and 0.13),
 fshaper_tp read 8.25 and 9.96 ns at tt and ss_hot, and fast_tp 14.94 ns at
 ss_hot.
 
-Not run with the restorer drawn: thr_spread, fast_noise, stab_fast and the
-crossings configuration. benches/stab_fast.sp rebuilds the network around the
+thr_spread reads a sigma of 0.0218 p.e. over 30 samples at tt with the
+restorer drawn and the power-up parts in place, against 0.0186 p.e. in an
+earlier run without the restorer. Not run with the
+restorer drawn: fast_noise, stab_fast and the crossings configuration. benches/stab_fast.sp rebuilds the network around the
 OTA without the restorer, which is off at the operating point and adds only
 its gate and drain capacitance there.
 
