@@ -177,8 +177,14 @@ was checked by one more reviewer (E1 to E5).
        attempts each on the systematic error and on the compression are
        recorded in doc/notes/preamp-gain-systematic.rst and preamp-slow-
        compression.rst. C_Y went from 20.7 to 25.9 pF, so Y moves 20% less at
-       100 p.e. Still open: gain_ratio_corners and slow_gain_100_10 are in
-       signoff/pending with their figures.
+       100 p.e. The compression is mended in the drawn preamp: wide slow
+       cascodes, the tracking copy's cascode gate at vss with a tripled
+       mirror, and a follower AC-coupled to the gate line that pulls slow_casc
+       down at a large edge. The chain's 100/10 p.e. slow gain is 0.9805 to
+       0.993 at the four locked corners. The systematic code error is still
+       open, and worse (7.5% at ss_cold) since I0 went to 1.2 bias units to
+       keep the gate-line pole over 70 MHz; gain_ratio_corners is in
+       signoff/pending with its figures.
      - gain_ratio_corners; chain (gain_100_10 per code, project row
        slow_gain_100_10 at 0.98).
    * - D3
@@ -196,9 +202,9 @@ was checked by one more reviewer (E1 to E5).
        ss_hot and 15.24 ns at ff_hot_lowv.
      - high
      - The core is drawn (layout/core.py) and fast_tp runs on its extraction:
-       14.76 ns at ss_hot (fshaper_tp and gate_line_pole are the blocks' own
-       rows). The 13.5 ns schematic target was not reached with the first
-       preamplifier; the second one gave 11.9 ns at ss_hot in scratch decks.
+       14.70 ns at ss_hot with the slow-bank change and the baseline restorer
+       (fshaper_tp and gate_line_pole are the blocks' own rows). The 13.5 ns
+       schematic target was not reached.
      - fast_tp on the extracted core at every locked corner, and at the
        crossings (signoff/crossings.toml).
    * - D5
@@ -207,9 +213,10 @@ was checked by one more reviewer (E1 to E5).
      - medium
      - A replica-biased clamp on X brings the offset to 15 to 17 mV; 0.33 p.e.
        at code 0 still falls 3 to 5 mV short. Three clamp attempts are recorded
-       (doc/notes/fshaper-overload-recovery.rst). A baseline restorer run in
-       scratch decks recovers at all four corners but is not drawn yet
-       (doc/notes/fshaper-baseline-restorer.rst); the row is open.
+       (doc/notes/fshaper-overload-recovery.rst). A baseline restorer in the
+       fast shaper, drawn, returns the overload charge around C_c, and 0.33 p.e.
+       fires 200 ns after 100 p.e. at both codes and every locked corner
+       (doc/notes/fshaper-baseline-restorer.rst).
      - chain (recovered), project row fast_recovery.
    * - D6
      - The ifast pin grows with the code, so the fast amplitude ratio at code
@@ -224,7 +231,8 @@ was checked by one more reviewer (E1 to E5).
      - high
      - chctl blanks its hit latch for 8 gain_clk cycles after a load. The
        steering lines are not stiffened, so trig still rises during a load
-       (load_triggers, printed), but no hit is latched.
+       (load_triggers, printed), but no hit is latched. The chain's step
+       control follows the kit cells (doc/notes/chctl-ff-cold-hits.rst).
      - chain with chctl's gate netlist: load_hits, project row code_load_hits
        at every corner; chctl_tb (a trig during and after blanking).
    * - D8
@@ -243,9 +251,11 @@ was checked by one more reviewer (E1 to E5).
      - The powerup bench ramps the supply in 1 us with 32 channels on the
        bias and sends 0.33 p.e. every microsecond. It finds the cause: each
        channel's 500 kOhm, 3.4 pF fast reference filter on vbl_f (109 pF over
-       32 channels). Not mended yet; one scratch attempt is in
-       doc/notes/bias-powerup-load.rst.
-     - powerup (project row powerup_ready, listed in signoff/pending).
+       32 channels). Each channel now bypasses its vblf and gx filters until
+       its own timer runs out, and the bias drives vbl_f through a follower
+       from a copy of its baseline stack; ready in 4.0 to 8.0 us at the four
+       locked corners (doc/notes/bias-powerup-load.rst).
+     - powerup (project row powerup_ready).
    * - D10
      - fast_tp returned a window's edge as its peak, so the twice-
        differentiated shape passed.
@@ -302,7 +312,9 @@ was checked by one more reviewer (E1 to E5).
      - Each addition was timed on its first run: the two-channel thr_spread
        takes 77 s a sample and the gain bench about 4.4 min a corner on the
        drawn preamp (with KLU); the chain 60 to 70 s a corner. The README keeps
-       the CI run's wall time.
+       the CI run's wall time. The chain later took several minutes a corner,
+       once chctl's gate netlist was in it and its tolerances were tightened
+       for the kit cells.
      - README (CI wall time).
    * - E3
      - islow cannot be held by the slow OTA during a 3 ns pulse.
@@ -328,7 +340,9 @@ was checked by one more reviewer (E1 to E5).
      - startup and powerup carry 32 channels on vn, vbl_f and vbl_s as
        instances. The crosstalk bench puts 100 p.e. at code 15 into one of two
        channels: the other stays silent and moves by 3 to 6 mV, which scaled
-       to 31 aggressors exceeds the threshold gap. The kick on vbl_f is under
-       0.1 mV, so the path is elsewhere and not traced yet.
+       to 31 aggressors exceeds the threshold gap. The path is the supply:
+       channel a's 11.6 mA peak dips the bench's 0.5 Ohm supply, which reaches
+       channel b's fsout mostly through its preamp's regulation amplifier
+       (doc/notes/crosstalk-path.rst). Not mended.
      - startup (32 channels); crosstalk (project row crosstalk_quiet, and
        crosstalk_31_aggressors in signoff/pending).
