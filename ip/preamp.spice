@@ -8,9 +8,9 @@
 * sigma, and over 10 mismatch samples the code-15 ratio sigma was 0.96 % for
 * ifast and 0.58 % for islow. On the drawn block the gate-line pole is 82.2 MHz
 * at tt and 73.5 MHz at ss_hot (preamp_pole bench, extracted), 1 p.e. delay
-* about 3 ns. Of the 1.506 mW that the channel's power bench reads at tt, the
-* preamp draws about 0.77 mW at every code. By area scaling, cells of
-* L = 0.85 um would lower the sigma by 12 % and the pole by 20 %.
+* about 3 ns. The preamp draws about 0.77 mW at every code at tt. By area
+* scaling, cells of L = 0.85 um would lower the sigma by 12 % and the pole by
+* 20 %.
 
 .param pre_cell_w=9.4 pre_cell_l=0.75
 .param pre_fcas_w=6 pre_fcas_l=1
