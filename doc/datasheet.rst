@@ -30,8 +30,13 @@ The fast bank (ifast) drives node X of the fast shaper. X integrates the
 current on R_X and C_X, C_c couples it through R_in into a folded-cascode OTA
 with R_f and C_f in its feedback, and the whole is a unipolar CR-RC with
 tau = 5 ns that pulses down from its rest level near vbl_f. A replica-biased
-PMOS clamp on X limits the overload. The comparator (a differential pair, a
-second gain stage and an inverter) raises trig while fsout is below vth.
+PMOS clamp on X limits the overload. The charge that an overload still leaves
+on C_c would hold fsout about 15 mV high for hundreds of nanoseconds, so a
+baseline restorer returns it: while fsout sits more than about 7 mV above
+vbl_f, it sinks a current from X and pushes the same current into the OTA's
+input node, and the charge circulates around C_c alone. The comparator (a
+differential pair, a second gain stage and an inverter) raises trig while
+fsout is below vth.
 
 The slow bank (islow) charges C_Y (25.9 pF) on node Y of the slow shaper, a
 multiple-feedback CR-RC2 around a two-stage Miller OTA with tau = 80 ns. Its
@@ -41,9 +46,11 @@ transmission gate with half-size dummies, and a unity-gain OTA buffer drives
 qout into 5 pF. hold high holds.
 
 The bias is one a chip: a constant-gm core with its start-up branch and two
-filtered baseline references, vbl_f for the fast path and vbl_s for the slow
-path. Each channel draws its five 10 uA block currents from the shared gate
-line vn through its own sinks (taps), so a channel's bias mismatch is its own.
+filtered baseline references, vbl_f for the fast path (through an 80 uA
+follower) and vbl_s for the slow path. Each channel draws its five 10 uA
+block currents from the shared gate line vn through its own sinks (taps), so
+a channel's bias mismatch is its own. After power-up each channel shorts its
+own reference filters until a timer inside it runs out (see Power-up).
 
 .. code-block:: text
 
@@ -175,11 +182,9 @@ codes are shifted in last channel first. The flow closes timing with a 20 ns
 gain_clk period (flow bench), and inputs may change from 0.5 to 5 ns after
 the edge. A code change kicks the fast shaper hard enough to raise trig, so
 chctl blanks hit for 8 gain_clk edges after the load, and gain_clk must keep
-running until then. In the chain bench the kick raised trig during the loads
-of codes 1 and 15 while hit stayed clear at tt, ss_cold and ss_hot
-(load_hits = 0). At ff_cold the transistor-level chctl left hit set after
-both loads and then missed every trigger; this is open (signoff/pending,
-code_load_hits and code_one_gain).
+running until then. In the chain bench the kick raises trig during the loads
+of codes 1 and 15, and hit stays clear at every corner (load_hits = 0, with
+chctl as the kit's cells at transistor level).
 
 Threshold. The chip's one threshold DAC takes vbl_f as its reference, so vth
 is given as an offset below vbl_f. 0.17 p.e. at code 0 is

@@ -17,10 +17,36 @@ other five        one edge a pulse, recovered = 1
 
 At the four locked corners every pulse gives one edge and 0.33 p.e. fires
 200 ns after 100 p.e. at both codes. Before the restorer these corners gave
-one edge a pulse. The restorer's outputs sink and source eight times its
-excess current, and its note gives the lowest fsout after 100 p.e. at code 15
-as 13 mV or more inside the threshold at the locked corners; with low
-passives the shaper's time constants are shorter, so a second crossing after
-the pulse is the likely cause. The waveforms of fsout, X and m at
-ss_cold_rclow were not read, and no fix was tried. The rows stay listed in
+one edge a pulse.
+
+Cause
+-----
+
+The restorer overshoots. Read from the chain's own waveforms at ss_cold_rclow
+(fsout against its rest before the pulse, threshold 20.4 mV under vbl_f):
+
+===========  ======================  ======================
+after pulse  100 p.e., code 15       100 p.e., code 0
+===========  ======================  ======================
+40 ns        +115 mV                 +60 mV
+100 ns       -3 mV                   +44 mV
+130 ns       -29 mV (trig rises)     -2 mV
+200 ns       -18 mV (trig high)      -9 mV
+260 ns       -9 mV                   -5 mV
+===========  ======================  ======================
+
+The clamped overload leaves fsout 60 to 115 mV high, and the restorer, whose
+outputs carry eight times its excess current, pulls it back and past its
+rest by 13 to 30 mV. At code 15 that crosses the threshold for a second edge,
+and trig is still high when the 0.33 p.e. pulse arrives 200 ns after the
+overload, so that pulse gives no edge of its own. With low passives the
+shaper's time constants are shorter and the clamp lets more charge onto C_c,
+so the swing is larger than at the locked corners, where the note on the
+restorer gives the lowest fsout after 100 p.e. at code 15 as 13 mV or more
+inside the threshold.
+
+The fix needs a restorer that stops at its onset without overshoot, either a
+smaller output gain with a stronger clamp or a restorer whose drive falls
+before fsout reaches its rest; eight times was chosen because four times left
+ss_cold unrecovered. No fix was tried. The rows stay listed in
 signoff/pending (main_crossings, fast_recovery_crossings).
