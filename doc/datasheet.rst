@@ -189,17 +189,19 @@ chctl as the kit's cells at transistor level).
 Threshold. The chip's one threshold DAC takes vbl_f as its reference, so vth
 is given as an offset below vbl_f. 0.17 p.e. at code 0 is
 0.17 x A_1pe below vbl_f, where A_1pe is the fast amplitude of 1 p.e. at
-code 0: 115.8 mV at tt (fast_tp), so the offset is about 20 mV. Thresholds
+code 0: 116.2 mV at tt (fast_tp), so the offset is about 20 mV. Thresholds
 are in p.e. at the comparator input at code 0, so at code 15 the same vth is
 0.17/2.875 p.e. of input charge. The channel-to-channel spread of the
-threshold is 0.021 p.e. rms (thr_spread, 30 mismatch samples of two channels
-on one bias, extracted core).
+threshold is 0.017 p.e. rms for channel a's whole threshold, and 0.016 p.e.
+for the channel-to-channel part (thr_spread, 30 mismatch samples of two
+channels on one bias, extracted core).
 
 Hold. Raise hold at the slow peak, about 170 ns after the charge at tt. The
 chain bench finds the peak at each corner from a 10 p.e. pulse and holds
 there; the peak moves from 130 ns (ff_cold) to 220 ns (ss_hot), and the
 held value is read 0.8 us after the hold rises. The buffer follows its input
-down to 0.25 V, and 100 p.e. at code 15 keeps at least 80 mV above that.
+down to 0.25 V, and 100 p.e. at code 15 keeps at least 66 mV above that
+(ff_cold, chain).
 
 Performance
 -----------
@@ -212,10 +214,13 @@ with the figure at each locked corner: tt (1.8 V, 27 C), ss_cold (1.62 V,
 .. include:: results.rst
 
 Every miss is listed in signoff/pending with its best figure and its
-attempts. The misses come back to the preamplifier: its enabled branches'
-output admittance against X and Y (gain_ratio, fast_amplitude_ratio), and
-the compression of its slow bank at 1.62 V (slow_gain_100_10, main,
-slow_linearity).
+attempts. The three misses at the locked corners come back to the
+preamplifier's enabled branches and their output admittance against X and Y:
+the gain-code ratios (gain_ratio, gain_ratio_corners) and the fast amplitude
+at code 15 (fast_amplitude_ratio). At the crossing corners with low passives
+at the slow process, the baseline restorer overshoots after an overload and
+gives a second trigger edge at code 15
+(doc/notes/fshaper-restorer-double-edge.rst).
 
 .. figure:: fig/fast_pulses.png
 
@@ -248,27 +253,44 @@ hangs on vn, vbl_f and vbl_s (taps, fast shaper and slow shaper, with the
 other blocks' bias diodes). The bias starts at every corner after ramps of
 1 us and 1 ms (startup, i_ratio = 1.000).
 
-The channel is not yet ready within the specification's aims after power-up.
-After a 1 us supply ramp, trig stays high from 2 to 7 us and the threshold
-takes tens of microseconds to settle, because each channel's fast reference
-filter (500 kOhm, 3.4 pF) hangs on vbl_f, 109 pF over 32 channels behind
-about 83 kOhm of the bias. At tt the trigger works from 18.5 us on and vth is
-still 4.8 mV from its final value at 60 us (powerup bench lengthened, outside
-CI). Until this is mended (signoff/pending, powerup_ready), the time to
-ready is not specified: it is more than 60 us at tt, and a system should keep
-hit_clr asserted until the thresholds have settled.
+After a 1 us supply ramp the channel is ready, with 0.33 p.e. firing and
+the threshold within 1 mV of its final value, 4.0 us after the start of the
+ramp at tt and 8.0 us at ss_cold (powerup, 32 channels on the bias):
+
+=======  ==========  ========  =========  ========
+corner   trig works  vth       baseline   ready
+=======  ==========  ========  =========  ========
+tt       3.5 us      4.0 us    4.0 us     4.0 us
+ss_cold  4.5 us      5.1 us    8.0 us     8.0 us
+ss_hot   4.5 us      5.0 us    5.3 us     5.3 us
+ff_cold  3.5 us      3.3 us    3.4 us     3.5 us
+=======  ==========  ========  =========  ========
+
+Three parts make it short. The bias core runs at 20 uA a branch, so vn
+settles in 2 to 3 us under the 32 channels' tap gates. vbl_f comes from its
+own copy of the baseline stack through an 80 uA follower, which charges the
+channels' 109 pF of reference filters in under 2 us. Each fast shaper shorts
+its two 500 kOhm filters (vblf and gx) until its own timer, a 0.1 uA copy of
+its bias into 0.8 pF, runs out, and the switches turn off over microseconds
+so that the release leaves no step. A system should still keep hit_clr
+asserted for 10 us after power-up. The threshold is judged between pulses,
+because each comparator edge kicks the bench's threshold source (10 kOhm) by
+a few millivolts for about 30 ns.
 
 .. figure:: fig/powerup.png
 
    fsout, vth and trig after a 1 us supply ramp at tt and ss_cold (powerup).
 
 With 100 p.e. at code 15 in one channel, a second channel on the same bias
-stays silent at every corner, and its fsout moves by 3.0 to 6.1 mV
-(crosstalk, b_shift_mv). The kick on vbl_f is below 0.1 mV, so the coupling
-runs through the shared supply or vn. Scaled linearly to 31 hit channels the
-shift is 93 to 190 mV, well past the 20 mV between rest and threshold, so
-on a 32-channel chip a burst of large hits can fire quiet channels. The path
-is not traced yet (signoff/pending, crosstalk_31_aggressors).
+stays silent at every corner, and its fsout falls 1.1 to 2.8 mV toward its
+threshold (crosstalk, b_toward_mv). The path is the supply: the hit draws an
+11.6 mA peak through the bench's 0.5 Ohm, and the other channel's preamp
+passes the dip to fsout, mostly through its regulation amplifier's load
+gates. vn, vbl_f and vbl_s carry almost none of it. Scaled linearly to 31 hit
+channels the fall is 33 to 88 mV, more than the 20 mV between rest and
+threshold, so on a 32-channel chip a burst of large hits can fire quiet
+channels unless the supply's shared impedance is well under 0.5 Ohm. This is
+open (signoff/pending, crosstalk_31_aggressors; doc/notes/crosstalk-path.rst).
 
 Model
 -----
@@ -354,6 +376,8 @@ Open items
 ----------
 
 signoff/pending lists every row still missed, with its best figure and its
-attempts, and every part not yet built. The specification's 32-channel chip
-(mask register and multiplexed readout) is a later design; the model and
-chctl's gain_q chain are meant for it.
+attempts: the gain-code ratios and the fast amplitude ratio at code 15 (the
+preamplifier's output admittance against X), the crossing corners' misses,
+and the crosstalk of 31 hit channels through the supply. The specification's
+32-channel chip (mask register and multiplexed readout) is a later design;
+the model and chctl's gain_q chain are meant for it.

@@ -39,8 +39,9 @@ track-and-hold are simulated from their schematics with estimated wire loads.
 ![drawn core](doc/core.png)
 
 The picture is made by `make layout` (layout/core.py) from the drawn cells:
-preamp (220 x 267 um, common-centroid mirror array with a dummy ring and a
-strapped gate line), fshaper and comp.
+preamp (249 x 433 um, common-centroid mirror array with a dummy ring and a
+strapped gate line), fshaper (98 x 230 um, with its baseline restorer) and
+comp (30 x 121 um).
 
 ## Results
 
@@ -57,21 +58,21 @@ unmet is listed, with its figure and its attempts, in `signoff/pending`.
 |---|---|---|---|---|---|
 | trigger on 53 fC, codes 0 and 15 | at least 1 | 1, 1 | 1, 1 at every corner | extracted core | trigger |
 | silent for 1 us, codes 0 and 15 | 0 | 0, 0 | 0, 0 at every corner | extracted core | trigger |
-| fast peaking time, 1 p.e. | 15 ns (stretch 10) | 11.95 ns | 14.76 ns (ss_hot) | extracted core | fast_tp |
-| gain-code ratio error, 30 mismatch samples | 3% | 1.42 to 4.27%, 12 samples over (pending) | tt only | extracted core | gain_ratio |
-| gain-code ratio error, no mismatch | 3% | 2.01% | 5.40% (ss_cold, pending) | extracted core | gain_ratio |
-| threshold spread, channel a, sigma of 30 | 0.025 p.e. | 0.0213 p.e. | tt only | extracted core | thr_spread |
-| fast noise at code 15 | 0.02 p.e. | 0.0139 p.e. | 0.0154 p.e. (ss_hot) | extracted core | fast_noise |
-| slow linearity, 1 to 100 p.e. | 2% FS (model) | 0.63% | 2.90% (ss_hot, pending) | model from extracted blocks | model |
-| model against transistors, 10 p.e. | 3% | 0.77% | 0.83% (ff_cold) | model and extracted blocks | model |
-| idle power, codes 0 and 15 | 2 mW | 1.33 mW | tt only | extracted core | power |
+| fast peaking time, 1 p.e. | 15 ns (stretch 10) | 11.92 ns | 14.70 ns (ss_hot) | extracted core | fast_tp |
+| gain-code ratio error, 30 mismatch samples | 3% | 1.75 to 5.06%, 21 samples over (pending) | tt only | extracted core | gain_ratio |
+| gain-code ratio error, no mismatch | 3% | 2.61% | 7.56% (ss_cold, pending) | extracted core | gain_ratio |
+| threshold spread, channel a, sigma of 30 | 0.025 p.e. | 0.0173 p.e. | tt only | extracted core | thr_spread |
+| fast noise at code 15 | 0.02 p.e. | 0.0142 p.e. | 0.0156 p.e. (ss_hot) | extracted core | fast_noise |
+| slow linearity, 1 to 100 p.e. | 2% FS (model) | 0.084% | 0.456% (ss_hot) | model from extracted blocks | model |
+| model against transistors, 10 p.e. | 3% | 0.20% | 0.26% (ff_cold) | model and extracted blocks | model |
+| idle power, codes 0 and 15 | 2 mW | 1.74 mW | tt only | extracted core | power |
 | whole channel, tt | 0 errors | 0 | tt only | extracted core | chain |
-| whole channel, every corner | 0 errors | 0 | 9 (ff_cold, chctl's hit latch, run a9d9584), 4 (ss_hot), 3 (ss_cold), pending | extracted core | chain |
-| preamp regulation loop | 45 deg | 70.8 deg | 63.1 deg (ff_cold) | schematic | stab_pre |
-| fast OTA loop | 45 deg | 75.6 deg | 72.4 deg (ff_cold) | schematic | stab_fast |
+| whole channel, every corner | 0 errors | 0 | 0 at every corner | extracted core | chain |
+| preamp regulation loop | 45 deg | 69.1 deg | 61.4 deg (ff_cold) | schematic | stab_pre |
+| fast OTA loop | 45 deg | 75.5 deg | 72.3 deg (ff_cold) | schematic | stab_fast |
 | slow OTA loop | 45 deg | 76.1 deg | 71.4 deg (ff_cold) | schematic | stab_slow |
 | track-and-hold buffer | 45 deg | 69.8 deg | 65.6 deg (ff_cold) | schematic | stab_buf |
-| bias start-up | 0.95 | 1.000 | 1.000 at every corner | schematic | startup |
+| bias start-up, 32 channels' load | 0.95 | 1.000 | 1.000 at every corner | schematic | startup |
 | chctl bench failures, unknown after reset | 0, 0 | 0, 0 | no corner | RTL (Icarus) | logic |
 | chctl slack at slow and fast, 5% derate; route violations | 0 ns, 0 | 0.441 ns, 0.181 ns, 0 | slow and fast Liberty | routed (stock ORFS, sky130hd) | flow |
 
@@ -79,15 +80,15 @@ Project rows beside the specification's (signoff/channel.toml):
 
 | row | limit | tt | worst of four corners | bench |
 |---|---|---|---|---|
-| fast undershoot after 1 p.e. | 10% | 5.40% | 5.40% (tt) | fast_tp |
-| fast amplitude ratio, code 15 over 0, off 2.875 | 3% | 9.36% | 13.1% (ss_cold, pending) | fast_tp |
-| slow gain, 100 over 10 p.e. | at least 0.98 | 0.959 | 0.844 (ss_hot, pending) | chain |
-| 0.33 p.e. fires 200 ns after 100 p.e. | 1 | 0 (pending) | 0 | chain |
-| held full scale over the hold buffer's floor | 50 mV | 161.5 mV | 80.3 mV (ff_cold) | chain |
-| code 1 loaded through chctl, gain off 1.125 | 3% | 0.094% | 54.5% (ff_cold, pending) | chain |
-| hits latched during a code load | 0 | 0 | 2 (ff_cold, pending) | chain |
-| model at 50 p.e., between fitting points | 3% | 0.46% | 0.86% (ss_cold) | model |
-| ready after a 1 us supply ramp | 10 us | not ready in 14 us (pending) | not ready at any corner | powerup |
+| fast undershoot after 1 p.e. | 10% | 5.65% | 5.87% (ss_hot) | fast_tp |
+| fast amplitude ratio, code 15 over 0, off 2.875 | 3% | 10.7% | 15.0% (ss_cold, pending) | fast_tp |
+| slow gain, 100 over 10 p.e. | at least 0.98 | 0.993 | 0.9805 (ss_hot) | chain |
+| 0.33 p.e. fires 200 ns after 100 p.e. | 1 | 1 | 1 at every corner | chain |
+| held full scale over the hold buffer's floor | 50 mV | 146.1 mV | 66.2 mV (ff_cold) | chain |
+| code 1 loaded through chctl, gain off 1.125 | 3% | 0.126% | 0.161% (ss_hot) | chain |
+| hits latched during a code load | 0 | 0 | 0 at every corner | chain |
+| model at 50 p.e., between fitting points | 3% | 0.10% | 0.25% (ss_hot) | model |
+| ready after a 1 us supply ramp, 32 channels | 10 us | 4.0 us | 8.0 us (ss_cold) | powerup |
 | channel b's triggers, 100 p.e. into channel a | 0 | 0 | 0 at every corner | crosstalk |
 
 The drawn blocks have their own configurations, each with DRC (KLayout and
@@ -98,8 +99,7 @@ signoff/preamp.toml (gate_line_pole, at least 70 MHz), signoff/fshaper.toml
 the cases that failed at the crossing corners (doc/crossings.rst). Four faults
 are planted, each a patch applied to a copy: F1 (tests/faults/f1_fast_feedback_cap.patch,
 caught by pm_fast), F2 (f2_slow_bank_twice.patch, the slow bank sized twice,
-which moves the model's slow_linearity to 4.04% at tt and 14.4% at ff_cold; signoff
-cannot judge it while slow_linearity misses without it, so it is pending), F3 (f3_mirror_unit_width.patch, caught
+caught by the model's slow_linearity), F3 (f3_mirror_unit_width.patch, caught
 by LVS) and F4 (f4_gain_shift_reversed.patch, the gain register shifting the
 wrong way, caught by logic_bench).
 
@@ -108,10 +108,12 @@ a code and set the threshold and hold, every row at every corner
 (doc/results.rst, generated by `make datasheet` from the run above), the main
 curves and what changed from the OPERA ROC's bipolar channel.
 
-Other figures of the same run: A_1pe = 115.8 mV at code 0 and 301.8 mV at
+Other figures of the same run: A_1pe = 116.2 mV at code 0 and 298.4 mV at
 code 15 at tt (fast_tp, extracted core); the channel-to-channel part of the
-threshold, (thr_a - thr_b)/sqrt(2), has a sigma of 0.020 p.e. over the same
-30 samples (thr_spread, thr_diff_pe); the chain sees trig rise during the
+threshold, (thr_a - thr_b)/sqrt(2), has a sigma of 0.016 p.e. over the same
+30 samples (thr_spread, thr_diff_pe); channel b's fsout falls 1.1 to 2.8 mV
+toward its threshold when channel a takes 100 p.e. (crosstalk, b_toward_mv),
+which is 33 to 88 mV for 31 aggressors (pending, doc/notes/crosstalk-path.rst); the chain sees trig rise during the
 loads of codes 1 and 15 (load_triggers, printed), and chctl's blanking keeps
 them out of the hit latch.
 
@@ -128,14 +130,14 @@ the chain bench at tt of the CI run above, with the drawn core extracted.
     make datasheet  # outside CI: doc/fig and doc/results.rst from the last signoff run of channel.toml
 
 `make check` is the test command; `.ci/run` installs what it needs (Python
-packages numpy, scipy, matplotlib and pytest) and calls it. The figures of the
-model, logic, flow, code-1, load-hit, power-up and crosstalk rows come from the
-clean-clone CI run of commit a9d9584, which ended SIGNOFF FAIL at the channel
-configuration: its channel rows took 1245 s and its faults 114 s, and the
-other configurations did not run. It failed on rows that signoff/pending now
-lists (chctl's transistor-level netlist at ff_cold, and fault F2, which cannot
-be judged while slow_linearity misses). The other figures are from the
-earlier clean-clone run of commit f7c44e3, which passed in 1855 s.
+packages numpy, scipy, matplotlib and pytest) and calls it. Every figure above
+comes from the clean-clone CI run of commit 6551a21 (empty HOME), which
+passed (exit 0) in 3038 s on 8 cores: SIGNOFF OPEN for channel (spec 1864 s,
+faults 198 s; the three misses are listed) and crossings (863 s), SIGNOFF
+PASS for comp, fshaper and preamp. That is over the 30 minutes that CI is
+meant to take: the chain bench now runs chctl's cells with a tight charge
+tolerance (doc/notes/chctl-ff-cold-hits.rst) at eleven corners across the two
+configurations, and the 32-channel power-up bench runs at four.
 
 The project needs the sign-off command `signoff` on the PATH, with ngspice and
 the SKY130 kit under PDK_ROOT. Its last line is the verdict: only
