@@ -11,20 +11,25 @@ AGGRESSORS = 31     # the other channels of a 32-channel chip
 BEFORE = (300e-9, 20e-9)
 
 
-def excursion(t, v, start, stop):
-    """Largest excursion of v from its rest level in [start, stop], signed, in V.
-
-    The rest level is v's mean over the window BEFORE start. The side of the
-    larger deviation is taken and its extremum placed by the peak routine, so
-    one on the window's edge is an error.
-    """
+def window(t, v, start, stop):
+    """v's rest level (its mean over BEFORE start) and its samples in [start, stop]."""
     t = np.asarray(t, float)
     v = np.asarray(v, float)
     rest = mean_in(t, v, start - BEFORE[0], start - BEFORE[1])
     inside = (t >= start) & (t <= stop)
     if not inside.any():
         raise ValueError(f"no samples in {start} to {stop}")
-    deviation = v[inside] - rest
+    return rest, v[inside]
+
+
+def excursion(t, v, start, stop):
+    """Largest excursion of v from its rest level in [start, stop], signed, in V.
+
+    The side of the larger deviation is taken and its extremum placed by the
+    peak routine, so one on the window's edge is an error.
+    """
+    rest, inside = window(t, v, start, stop)
+    deviation = inside - rest
     sign = 1 if deviation.max() >= -deviation.min() else -1
     _, value = extremum(t, v, start, stop, sign)
     return value - rest
@@ -33,17 +38,11 @@ def excursion(t, v, start, stop):
 def fall_toward(t, v, start, stop):
     """Largest fall of v below its rest level in [start, stop], in V, and 0 if it never falls.
 
-    The rest level is taken as in excursion. Channel b fires when its fsout
-    falls below its threshold, so only this side of fsout less vth counts
-    against the gap between them.
+    Channel b fires when its fsout falls below its threshold, so only this
+    side of fsout less vth counts against the gap between them.
     """
-    t = np.asarray(t, float)
-    v = np.asarray(v, float)
-    rest = mean_in(t, v, start - BEFORE[0], start - BEFORE[1])
-    inside = (t >= start) & (t <= stop)
-    if not inside.any():
-        raise ValueError(f"no samples in {start} to {stop}")
-    return max(0.0, rest - float(v[inside].min()))
+    rest, inside = window(t, v, start, stop)
+    return max(0.0, rest - float(inside.min()))
 
 
 def figures(waves, start, stop, vdd):
@@ -61,10 +60,9 @@ def figures(waves, start, stop, vdd):
         "b_shift_31_mv": AGGRESSORS * shift * 1e3,
         "vblf_kick_mv": kick * 1e3,
     }
-    if "v(vth_b)" in waves:
-        toward = fall_toward(t, waves["v(xb.fsout)"] - waves["v(vth_b)"], start, stop)
-        printed["b_toward_mv"] = toward * 1e3
-        printed["b_toward_31_mv"] = AGGRESSORS * toward * 1e3
+    toward = fall_toward(t, waves["v(xb.fsout)"] - waves["v(vth_b)"], start, stop)
+    printed["b_toward_mv"] = toward * 1e3
+    printed["b_toward_31_mv"] = AGGRESSORS * toward * 1e3
     return printed
 
 
