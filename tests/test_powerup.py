@@ -153,8 +153,9 @@ def test_excursion_takes_the_larger_side(up, down, expected):
 
 def test_crosstalk_figures_known_answer():
     waves = {"time": CT, "v(xb.fsout)": 0.98 + bump(CT, 1.01e-6, -2e-3), "v(vbl_f)": 1.0 + bump(CT, 1.0e-6, 0.5e-3),
-             "v(trig_a)": trig_wave(CT, [1.02e-6]), "v(trig_b)": trig_wave(CT, [])}
+             "v(trig_a)": trig_wave(CT, [1.02e-6]), "v(trig_b)": trig_wave(CT, []), "v(vth_b)": np.full_like(CT, 0.96)}
     figures = crosstalk.figures(waves, 1e-6, 3e-6, VDD)
+    assert figures["b_toward_mv"] == pytest.approx(2.0, rel=0.01)
     assert figures["b_triggers"] == 0
     assert figures["b_shift_mv"] == pytest.approx(-2.0, rel=0.01)
     assert figures["b_shift_31_mv"] == pytest.approx(-62.0, rel=0.01)
@@ -165,7 +166,7 @@ def test_crosstalk_figures_known_answer():
 
 def test_crosstalk_needs_a_firing_aggressor_and_an_inner_extremum():
     waves = {"time": CT, "v(xb.fsout)": 0.98 + bump(CT, 1.01e-6, -2e-3), "v(vbl_f)": 1.0 + bump(CT, 1.0e-6, 0.5e-3),
-             "v(trig_a)": trig_wave(CT, []), "v(trig_b)": trig_wave(CT, [])}
+             "v(trig_a)": trig_wave(CT, []), "v(trig_b)": trig_wave(CT, []), "v(vth_b)": np.full_like(CT, 0.96)}
     with pytest.raises(ValueError):
         crosstalk.figures(waves, 1e-6, 3e-6, VDD)
     ramp = 0.98 + 1e-3 * CT / CT[-1]
