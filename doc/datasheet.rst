@@ -82,7 +82,8 @@ Pins
      - gain code, g3 the most significant; driven by chctl's g[3:0]
    * - vth
      - analog input
-     - threshold, set below vbl_f (see Threshold)
+     - threshold, set below vbl_f, through the channel's own 10 kOhm (see
+       Threshold)
    * - hold
      - logic input
      - high holds ssout on the hold capacitor
@@ -177,24 +178,30 @@ Operation
 
 Loading a code. Shift four bits into gain_d on rising gain_clk edges, g3
 first, then give one more edge with gain_load high: g changes on that edge.
-For a chain of channels, gain_q feeds the next channel's gain_d, and the
-codes are shifted in last channel first. The flow closes timing with a 20 ns
-gain_clk period (flow bench), and inputs may change from 0.5 to 5 ns after
-the edge. A code change kicks the fast shaper hard enough to raise trig, so
-chctl blanks hit for 8 gain_clk edges after the load, and gain_clk must keep
-running until then. In the chain bench the kick raises trig during the loads
-of codes 1 and 15, and hit stays clear at every corner (load_hits = 0, with
-chctl as the kit's cells at transistor level).
+For a chain of channels, gain_q feeds the next channel's gain_d, and the codes
+are shifted in last channel first. The flow closes timing with a 20 ns
+gain_clk period (flow bench), and inputs may change from 0.5 to 5 ns after the
+edge. A code change kicks the fast shaper hard enough to raise trig, so chctl
+blanks hit for 8 gain_clk edges after the load, and gain_clk must keep running
+until then. In the chain bench the kick raises trig during the loads of codes
+1 and 15, and hit stays clear at every corner (load_hits = 0, with chctl as
+the kit's cells at transistor level). After a load that turns several branches
+on, the kick can hold trig high for several hundred nanoseconds after the
+blanking ends, and a charge in that time is missed, because the channel can't
+fire until trig falls. Load codes before taking data; the chain bench leaves
+1.5 us after each load.
 
 Threshold. The chip's one threshold DAC takes vbl_f as its reference, so vth
-is given as an offset below vbl_f. 0.17 p.e. at code 0 is
-0.17 x A_1pe below vbl_f, where A_1pe is the fast amplitude of 1 p.e. at
-code 0: 116.2 mV at tt (fast_tp), so the offset is about 20 mV. Thresholds
-are in p.e. at the comparator input at code 0, so at code 15 the same vth is
-0.17/2.875 p.e. of input charge. The channel-to-channel spread of the
-threshold is 0.017 p.e. rms for channel a's whole threshold, and 0.016 p.e.
-for the channel-to-channel part (thr_spread, 30 mismatch samples of two
-channels on one bias, extracted core).
+is given as an offset below vbl_f. Each channel takes vth through its own
+10 kOhm from one stiff source, as in the benches. Each comparator edge kicks
+its own vth by a few millivolts, so channels must not share one resistive
+threshold line. 0.17 p.e. at code 0 is 0.17 x A_1pe below vbl_f, where A_1pe
+is the fast amplitude of 1 p.e. at code 0: 116.2 mV at tt (fast_tp), so the
+offset is about 20 mV. Thresholds are in p.e. at the comparator input at code
+0, so at code 15 the same vth is 0.17/2.875 p.e. of input charge. The
+channel-to-channel spread of the threshold is 0.017 p.e. rms for channel a's
+whole threshold, and 0.016 p.e. for the channel-to-channel part (thr_spread,
+30 mismatch samples of two channels on one bias, extracted core).
 
 Hold. Raise hold at the slow peak, about 170 ns after the charge at tt. The
 chain bench finds the peak at each corner from a 10 p.e. pulse and holds
@@ -265,6 +272,11 @@ ss_cold  4.5 us      5.1 us    8.0 us     8.0 us
 ss_hot   4.5 us      5.0 us    5.3 us     5.3 us
 ff_cold  3.5 us      3.3 us    3.4 us     3.5 us
 =======  ==========  ========  =========  ========
+
+These times are for a first power-up, with the timer's 0.8 pF discharged.
+The timer has no reset, so after a short supply interruption the bypass does
+not act, the filters settle through their 500 kOhm, and the channel is not
+ready within 10 us.
 
 Three parts make it short. The bias core runs at 20 uA a branch, so vn
 settles in 2 to 3 us under the 32 channels' tap gates. vbl_f comes from its

@@ -5,9 +5,10 @@ The plan was reviewed before any circuit existed, by reviewers who had no part
 in it and read only the specification and the plan. A second review of the plan
 added three cases (C1 to C3). The first circuit was then reviewed in the same
 way (D1 to D14), and the plan's changes after it were checked once more (E1 to
-E5); those two rounds are at the end. The table keeps each failing case, its severity,
-what was done, and the test or run that covers it now. "Not built yet" means the
-part is listed in signoff/pending.
+E5); those two rounds are at the end, followed by G1, four statements of the
+documents that lacked their conditions. The table keeps each failing case, its
+severity, what was done, and the test or run that covers it now. "Not built yet"
+means the part is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -346,3 +347,10 @@ was checked by one more reviewer (E1 to E5).
        (doc/notes/crosstalk-path.rst). Not mended.
      - startup (32 channels); crosstalk (project row crosstalk_quiet, and
        crosstalk_31_aggressors in signoff/pending).
+   * - G1
+     - Ready times hold only for a first power-up; trig misses charges after a
+       multi-branch code load; vth's drive was unstated; pm_preamp was labelled
+       extracted.
+     - low
+     - Datasheet and README state each; the label is schematic.
+     - datasheet; doc/results.rst.

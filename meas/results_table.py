@@ -14,11 +14,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
-# what each bench simulates: the drawn core (preamp, fshaper, comp) runs extracted
+# what each bench simulates: the drawn core (preamp, fshaper, comp) runs extracted,
+# except in stab_pre, whose loop is cut inside the preamp's schematic subcircuits
 NETLISTS = {
     "trigger": "extracted core", "fast_tp": "extracted core", "thr_spread": "extracted core",
     "fast_noise": "extracted core", "chain": "extracted core, chctl cells", "power": "extracted core",
-    "gain_ratio": "extracted preamp", "stab_pre": "extracted preamp", "stab_fast": "schematic loop",
+    "gain_ratio": "extracted preamp", "stab_pre": "schematic", "stab_fast": "schematic loop",
     "stab_slow": "schematic", "stab_buf": "schematic", "startup": "schematic",
     "powerup": "extracted core", "crosstalk": "extracted core", "model": "model, from extracted blocks",
     "logic": "RTL (Icarus)", "flow": "routed (OpenROAD)",

@@ -88,7 +88,7 @@ Project rows beside the specification's (signoff/channel.toml):
 | code 1 loaded through chctl, gain off 1.125 | 3% | 0.126% | 0.161% (ss_hot) | chain |
 | hits latched during a code load | 0 | 0 | 0 at every corner | chain |
 | model at 50 p.e., between fitting points | 3% | 0.10% | 0.25% (ss_hot) | model |
-| ready after a 1 us supply ramp, 32 channels | 10 us | 4.0 us | 8.0 us (ss_cold) | powerup |
+| ready after a first 1 us supply ramp, 32 channels | 10 us | 4.0 us | 8.0 us (ss_cold) | powerup |
 | channel b's triggers, 100 p.e. into channel a | 0 | 0 | 0 at every corner | crosstalk |
 
 The drawn blocks have their own configurations, each with DRC (KLayout and
