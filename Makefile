@@ -38,10 +38,12 @@ check: model netlist test layout
 	@echo "== signoff/pending =="
 	@cat signoff/pending
 
-# drawn core: build/gds/preamp.gds, fshaper.gds and comp.gds, and a picture of the three
+# drawn core: build/gds/preamp.gds, fshaper.gds and comp.gds, and a picture of the three;
+# then every diffusion and tap under nsdm or psdm, which the DRC decks signoff runs don't report
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 layout:
 	$(LAYOUT_PYTHON) layout/core.py build/gds doc/core.png
+	$(LAYOUT_PYTHON) layout/implants.py build/gds/preamp.gds build/gds/fshaper.gds build/gds/comp.gds
 
 # Verilog-A model, compiled for ngspice's OSDI
 OPENVAF ?= openvaf

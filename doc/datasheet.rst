@@ -341,6 +341,9 @@ array. The OTA and comparator pairs are cross-quads, and R_X, R_in, R_f and
 the comparator loads are units of one poly resistor with dummies. Each block
 has its own configuration (signoff/preamp.toml, fshaper.toml, comp.toml) with
 DRC in KLayout and Magic, LVS in netgen and one row on the extracted block.
+Every diffusion and tap lies under nsdm or psdm, which `make layout` checks
+with layout/implants.py, since the DRC decks that the sign-off command runs do
+not report it.
 
 What changed from the OPERA ROC channel
 ---------------------------------------

@@ -187,7 +187,8 @@ def mos(canvas, x, kind, length, width, sd, gates, lvt=False, body=None, below=(
         canvas.box("tap", edge, low, edge + TAP, height)
         if low:
             canvas.box("li", edge + TAP / 2 - 0.085, low + TAP / 2, edge + TAP / 2 + 0.085, height / 2)
-        canvas.box(tap_implant, edge - (STRIP_GAP / 2 if edge == x else TAP_GAP / 2), -0.125,
+        # the column's implant runs down to the tap bar's, so that the whole tap lies under it
+        canvas.box(tap_implant, edge - (STRIP_GAP / 2 if edge == x else TAP_GAP / 2), low - 0.125,
                    edge + TAP + (TAP_GAP / 2 if edge == x else STRIP_GAP / 2), height + 0.125)
         contacts(edge + TAP / 2, rail, height)
     canvas.box(implant, left - TAP_GAP / 2, -0.125, right + TAP_GAP / 2, height + 0.125)
