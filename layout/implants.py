@@ -13,7 +13,7 @@ import sys
 
 import klayout.db as db
 
-DIFF, TAP, NSDM, PSDM = (65, 20), (65, 44), (93, 44), (94, 20)
+from core import LAYERS
 
 
 def uncovered(path):
@@ -29,10 +29,10 @@ def uncovered(path):
         index = layout.find_layer(*layer)
         return db.Region() if index is None else db.Region(top.begin_shapes_rec(index))
 
-    active = region(DIFF) + region(TAP)
+    active = region(LAYERS["diff"]) + region(LAYERS["tap"])
     if active.is_empty():
         raise ValueError(f"{path}: no diffusion or tap in {top.name}")
-    bare = (active - (region(NSDM) + region(PSDM))).merged()
+    bare = (active - (region(LAYERS["nsdm"]) + region(LAYERS["psdm"]))).merged()
     return sorted((piece.bbox().to_dtype(layout.dbu) for piece in bare.each()),
                   key=lambda box: (box.bottom, box.left))
 

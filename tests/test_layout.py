@@ -1,4 +1,6 @@
-"""layout/implants.py: diffusion and tap under neither implant, on known shapes, the drawn core and fault L1."""
+"""layout/implants.py: diffusion and tap under neither implant, on known shapes and on fault L1.
+
+The drawn core itself is checked by `make layout`, which runs layout/implants.py after drawing."""
 
 import os
 import re
@@ -89,13 +91,6 @@ def build_core(root, out):
     result = run(root / "layout" / "core.py", out, cwd=root)
     assert result.returncode == 0, result.stderr
     return sorted(out.glob("*.gds"))
-
-
-def test_drawn_core_has_none(tmp_path):
-    gds = build_core(ROOT, tmp_path / "gds")
-    result = run(CHECK, *gds)
-    assert counts(result.stdout) == {"comp.gds": 0, "fshaper.gds": 0, "preamp.gds": 0}
-    assert result.returncode == 0
 
 
 def test_fault_l1_is_found(tmp_path):

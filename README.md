@@ -109,7 +109,7 @@ kit that the DRC decks run by the sign-off command do not report. The drawn
 core has none; tests/test_layout.py checks it on known shapes and on a copy
 drawn with fault L1 (tests/faults/l1_tap_column_implant.patch, the end tap
 columns' implant stopping short of the tap bar), where it finds 8 pieces in
-fshaper and 24 in preamp.
+fshaper and 24 in preamp (both in the CI run of commit 4670cf7).
 
 The datasheet, doc/datasheet.rst, gives the pins, the gain codes, how to load
 a code and set the threshold and hold, every row at every corner
